@@ -1,0 +1,55 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := wl_driver colmux4 conveyor refmirror latch bias
+CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+ADDR ?= 5
+CORNER ?= tt
+TEMP ?=
+
+.PHONY: all build netlist array stimulus test pytest signoff read
+.PHONY: pattern corners mismatch layout lvs pex model datasheet
+
+all: build
+
+build: netlist array stimulus sequencer
+
+netlist: $(CELL_NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@! grep -qi 'error\|not found\|no such' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+array: build/spice/rom_array.spice
+
+build/spice/rom_array.spice: data/image.hex data/read_order.txt scripts/make_array.py tatrom/image.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/make_array.py data/image.hex $@
+
+stimulus: build/spice/read_stimulus.spice
+
+build/spice/read_stimulus.spice: data/read_order.txt tatrom/stimulus.py tatrom/timing.py
+	@mkdir -p build/spice
+	$(PYTHON) -m tatrom.stimulus $@
+
+include mk/sequencer.mk
+
+test: build
+	@echo "=== pytest at $$(date +%T)"
+	$(PYTHON) -m pytest -q tests
+	@echo "=== signoff at $$(date +%T)"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+read: build
+	$(PYTHON) scripts/read_word.py --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+pattern corners mismatch layout lvs pex model datasheet:
+	@echo "make $@: not built yet; it stands in signoff/pending"
+	@exit 1

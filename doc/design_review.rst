@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+were given only the requirements and the plan. Each finding below was shown with
+a failing case. A second review of the plan added cases S1 to S4. The last
+column names the test or run that covers each finding, or the pending item that
+stands for it while the covering part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - LRST released only at SAE, so the sense node and the latch worked one
+       after the other and Q came 0.55 ns late at tt and 1.45 ns at ss. A sense
+       node starting at 0 V biased the decision towards 0.
+     - Serious
+     - The latch holds SN at its own trip voltage while LRST is high. LRST falls
+       at fall k-1 and SAE regenerates at rise k.
+     - ``read`` prints ``q_slack_ns``. ``offset`` uses the read's own timing.
+   * - R2
+     - The kit's sf corner is fast NMOS and slow PMOS, so the OTA ceiling was
+       checked at its easiest corner and had about -125 mV at fs, 105 C.
+     - Serious
+     - Ceiling, I_on floor and settling are budgeted at fs, 105 C, the PMOS
+       headroom at sf, -40 C.
+     - ``stability`` prints ``ceiling_margin_mv``, ``tail_margin_mv`` and
+       ``clamp_vds_margin_mv`` at every corner.
+   * - R3
+     - A matched pfet_01v8 mirror leaves the clamp about 3 mV of VDS at sf,
+       1.62 V, -40 C, and rejection falls to 3.8 dB.
+     - Serious
+     - The conveyor's mirror is pfet_01v8_lvt.
+     - ``stability`` (``clamp_vds_margin_mv``) and ``psrr`` at every corner.
+   * - R4
+     - A read of k + 2 cycles dropped every second read at SAE_DLY = 7.
+     - Serious
+     - WLEN falls at fall k and the read ends at rise k+1, which may start the
+       next read, so a read takes k + 1 cycles.
+     - The Icarus run of the RTL (``tests/test_sequencer.py``) reads back to
+       back at SAE_DLY = 0, 1, 6 and 7.
+   * - R5
+     - With every bit changing on every read only two patterns appear.
+     - Serious
+     - Sixteen reads rotate 0x0, 0xF, 0x5 and 0xA, one a row, each column
+       group four times, every bit changing both ways at least twice.
+     - ``tests/test_image.py`` and the check in ``scripts/make_array.py``.
+   * - R6
+     - Ripple edges every 38.46 ns against reads every 40 ns sweep only 25 ns
+       of the cycle, and with both starting together no edge lands in the
+       active window.
+     - Serious
+     - The ripple's delay is chosen to bring edges of both polarities closest
+       to rise 0, fall k-1, rise k and fall k over the sixteen reads, and
+       ``read`` prints each read's edge phases. The 0.5 ns asked for cannot be
+       met: one polarity's phase steps by 3.08 ns from read to read, and the
+       best delay leaves one event 1.25 ns from its nearest edge.
+     - ``tests/test_timing.py``, with the 0.5 ns case kept as an expected
+       failure and listed in ``signoff/pending``.
+   * - R7
+     - The bitline pole falls with the clamp current, so the loop has little
+       margin as an off cell cuts the clamp off.
+     - Serious
+     - No bleed during a read. ``stability`` sweeps the clamp current from the
+       ff, 105 C leakage up to I_on and prints the worst margin.
+     - ``stability`` (``pm_sweep_min_deg``).
+   * - R8
+     - The locked rows at the first per-run budgets needed 246 CPU minutes.
+     - Serious
+     - Per-run budgets of 5 minutes (read), 30 s (offset sample), 1 minute
+       (psrr, stability) and 3 minutes (model).
+     - The CI log's stage times.
+   * - R9
+     - DOUT registered at 7.5 ns gives about 8.1 ns of access at k = 1 against
+       the 8 ns stretch limit.
+     - Minor
+     - None. The stretch row is printed as unmet.
+     - ``fast_access`` row of ``read``.
+   * - R10
+     - RST_N left ROW and CSEL unknown until the first read.
+     - Minor
+     - Reset sets ROW to 0 and CSEL to 0001.
+     - The Icarus run's reset test.
+   * - R11
+     - A model faster than the transistors fails a max-only row by its sign.
+     - Minor
+     - The model bench prints the absolute error.
+     - Not built yet (``model`` in ``signoff/pending``).
+   * - R12
+     - WLEN and ROW change on the same edge, so the previous row fires for
+       about 0.3 ns, and an unbuffered WLEN takes about 1.6 ns at ss.
+     - Minor
+     - WLEN leaves the sequencer through a buf_4. LRST falls half a cycle
+       after the transient.
+     - ``read`` (bit errors on every read).
+   * - R13
+     - An idle conveyor sits in cutoff, so each read of a 1 starts with the
+       bitline dipping to 31 to 50 mV.
+     - Serious
+     - A standing current holds the loop live while IDLE is high (S4).
+     - ``read`` prints ``x_dip_mv``.
+   * - R14
+     - A pfet_01v8 input pair cannot give 100 mV of both tail and ceiling
+       margin.
+     - Serious
+     - Each margin at least 40 mV at its worst corner, the pair's length
+       balancing them.
+     - ``stability`` prints both margins at every corner.
+   * - S1
+     - Access and offset rows sit in a configuration of kind models and name
+       no extracted netlist, so they can pass on schematics while the layout's
+       sense-node and latch capacitance never reach them.
+     - Serious
+     - The access and offset runs must use the extracted colmux4, conveyor,
+       refmirror and latch netlists, through each block's layout key, and fail
+       when one is missing. The blocks are not drawn yet.
+     - Not built yet (``extracted_sense_path`` in ``signoff/pending``).
+   * - S2
+     - The read runs use Yosys's gate netlist, while the routed macro adds a
+       clock tree and buffers on SAE and Q that eat the latch's 1.1 ns.
+     - Serious
+     - The sequencer's SPICE subcircuit must be written from the flow's final
+       routed netlist, with its tree, inserted buffers and wire loads. The flow
+       is not built yet.
+     - Not built yet (``routed_sequencer`` in ``signoff/pending``).
+   * - S3
+     - An image that repeats by ADDR[1:0] lets a decoder that ignores the row
+       address read the sixteen words without error.
+     - Serious
+     - Each column group reads all four patterns, and every stuck or swapped
+       address bit and every swapped predecoded line changes one of the
+       sixteen words. ``scripts/make_array.py`` refuses an image that breaks
+       either rule.
+     - ``tests/test_image.py``.
+   * - S4
+     - A newly selected bitline left at 0 V by the previous read starts with
+       the standing current already off, so the OTA saturates before the
+       wordline arrives.
+     - Serious
+     - The conveyor has an IDLE port. Its standing current stays on until the
+       wordline rises, timed by a replica wordline in the row decoder. The
+       offset run starts with the selected bitline at 0 V.
+     - ``read`` (``x_dip_mv``, reads that change group), ``offset``.

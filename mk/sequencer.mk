@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+SEQUENCER_RTL := rtl/sequencer.sv
+SEQUENCER_TB := tb/sequencer_tb.sv
+
+.PHONY: sequencer logic-rtl logic-gates
+
+sequencer: build/sequencer/sequencer.v build/spice/sequencer.spice
+
+# abc hangs when TMPDIR is long and TERM is unset or dumb
+build/sequencer/sequencer.v build/sequencer/sequencer.json &: $(SEQUENCER_RTL) scripts/synth_sequencer.tcl
+	@mkdir -p build/sequencer
+	TMPDIR=/tmp TERM=xterm PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l build/sequencer/synth.log -c scripts/synth_sequencer.tcl
+
+build/spice/sequencer.spice: build/sequencer/sequencer.json scripts/gates_to_spice.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/gates_to_spice.py --top sequencer $< $@
+
+build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB)
+	@mkdir -p build/sequencer
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+logic-rtl: build/sequencer/sequencer_tb.vvp
+	$(VVP) -n $< > build/sequencer/sequencer_tb.log; status=$$?; cat build/sequencer/sequencer_tb.log; exit $$status
+
+# the same bench on the gate netlist, with the kit's functional models
+SEQUENCER_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/sequencer/sequencer_gates_tb.vvp: build/sequencer/sequencer.v $(SEQUENCER_TB)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.05 -o $@ \
+	  $(SEQUENCER_KIT_VERILOG)/primitives.v $(SEQUENCER_KIT_VERILOG)/sky130_fd_sc_hd.v $^
+
+logic-gates: build/sequencer/sequencer_gates_tb.vvp
+	$(VVP) -n $< > build/sequencer/sequencer_gates_tb.log; status=$$?; cat build/sequencer/sequencer_gates_tb.log; exit $$status

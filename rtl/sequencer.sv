@@ -1,0 +1,111 @@
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       READ,
+    input  logic [5:0] ADDR,
+    input  logic [2:0] SAE_DLY,
+    input  logic [3:0] Q,
+    output logic [3:0] ROW,
+    output logic [3:0] CSEL,
+    output logic       WLEN,
+    output logic       SAE,
+    output logic       LRST,
+    output logic [3:0] DOUT
+);
+
+    logic       busy;
+    logic [2:0] count;
+    logic [2:0] delay;
+    logic [3:0] row_q;
+    logic [3:0] column_q;
+    logic       sense_q;
+    logic [3:0] data_q;
+
+    // WLEN and LRST change on both clock edges. Each is the xor of a
+    // rising-edge toggle and a falling-edge toggle, and only one of the two
+    // moves at any edge, which keeps the output free of glitches.
+    logic wordline_on, wordline_off;
+    logic release_toggle, restore_toggle;
+
+    logic last;
+    logic start;
+
+    assign last  = busy && (count == delay);
+    assign start = READ && (!busy || last);
+
+    // rising edge
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            busy           <= 1'b0;
+            count          <= 3'd0;
+            delay          <= 3'd1;
+            row_q          <= 4'd0;
+            column_q       <= 4'b0001;
+            sense_q        <= 1'b0;
+            wordline_on    <= 1'b0;
+            restore_toggle <= 1'b0;
+        end else begin
+            sense_q <= busy && (count == delay - 3'd1);
+
+            if (last)
+                restore_toggle <= ~restore_toggle;
+
+            if (start) begin
+                busy        <= 1'b1;
+                count       <= 3'd0;
+                delay       <= (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
+                row_q       <= ADDR[5:2];
+                column_q    <= 4'b0001 << ADDR[1:0];
+                wordline_on <= ~wordline_on;
+            end else if (last) begin
+                busy <= 1'b0;
+            end else if (busy) begin
+                count <= count + 3'd1;
+            end
+        end
+    end
+
+    // falling edge
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            release_toggle <= 1'b0;
+            wordline_off   <= 1'b0;
+            data_q         <= 4'd0;
+        end else begin
+            if (busy && (count == delay - 3'd1))
+                release_toggle <= ~release_toggle;
+
+            if (last) begin
+                wordline_off <= ~wordline_off;
+                data_q       <= Q;
+            end
+        end
+    end
+
+    logic wordline_enable;
+    logic latch_reset;
+
+    assign wordline_enable = wordline_on ^ wordline_off;
+    assign latch_reset     = ~(release_toggle ^ restore_toggle);
+    assign ROW             = row_q;
+    assign DOUT            = data_q;
+
+    // output drivers
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__buf_4 wlen_driver (.A(wordline_enable), .X(WLEN));
+    sky130_fd_sc_hd__buf_2 sae_driver  (.A(sense_q), .X(SAE));
+    sky130_fd_sc_hd__buf_2 lrst_driver (.A(latch_reset), .X(LRST));
+
+    for (genvar column = 0; column < 4; column++) begin : csel_driver
+        sky130_fd_sc_hd__buf_2 driver (.A(column_q[column]), .X(CSEL[column]));
+    end
+`else
+    assign WLEN = wordline_enable;
+    assign SAE  = sense_q;
+    assign LRST = latch_reset;
+    assign CSEL = column_q;
+`endif
+
+endmodule

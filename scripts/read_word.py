@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Read one word at transistor level and print it with its access time."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tatrom import read_post  # noqa: E402
+from tatrom.image import load_hex  # noqa: E402
+from tatrom.stimulus import stimulus  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELLS = ("wl_driver", "colmux4", "conveyor", "refmirror", "latch", "bias")
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff" / "tatrom.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SystemExit(f"no corner {name}; the corners are "
+                     + ", ".join(c["name"] for c in limits["corner"]))
+
+
+def priming_address(words, target):
+    """An address whose word differs from the target in every bit, so every bit moves."""
+    wanted = target ^ 0xF
+    for addr, word in enumerate(words):
+        if word == wanted:
+            return addr
+    raise SystemExit(f"the image holds no word 0x{wanted:X} to read before 0x{target:X}")
+
+
+def deck(folder, entry, temp, addresses):
+    (folder / "stimulus.spice").write_text(stimulus(addresses))
+    body = (ROOT / "benches" / "read.sp").read_text()
+    body = body.replace("$ROOT/build/spice/read_stimulus.spice", str(folder / "stimulus.spice"))
+    body = body.replace("$ROOT", str(ROOT))
+    body = body.replace(".control", ".control\nset num_threads=1", 1)
+    title, rest = body.split("\n", 1)
+    ripple_dc = entry.get("params", {}).get("ripple_dc", 0.0)
+    header = [
+        title,
+        f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {entry['process']}",
+        f".temp {temp}",
+        f".param vdd={entry['vdd']} ripple_dc={ripple_dc}",
+        f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    ] + [f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS]
+    rest = re.sub(r"^\.param ripple_pp=\S+", ".param ripple_pp=0", rest, flags=re.M)
+    return "\n".join(header) + "\n" + rest
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--address", type=int, required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    args = parser.parse_args()
+    if not 0 <= args.address < 64:
+        parser.error("addresses run from 0 to 63")
+    entry = corner(args.corner)
+    temp = entry["temp"] if args.temp is None else args.temp
+    words = load_hex(ROOT / "data" / "image.hex")
+    target = words[args.address]
+    addresses = [priming_address(words, target), args.address]
+
+    folder = Path(tempfile.mkdtemp(prefix="read_", dir=ROOT / "build"))
+    (folder / "read.sp").write_text(deck(folder, entry, temp, addresses))
+    run = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (folder / "read_waves.txt").exists():
+        raise SystemExit(f"ngspice failed, see {folder / 'run.log'}")
+
+    time, waves = read_post.load_waves(folder / "read_waves.txt")
+    meta = read_post.load_meta(folder / "read_meta.txt")
+    result, lines = read_post.figures(time, waves, meta, words, addresses)
+    print(lines[-1])
+    status = "correct" if result["bit_errors"] == 0 else f"{result['bit_errors']} bit errors in the two reads"
+    print(f"address {args.address} at {args.corner}, {temp:g} C: word 0x{target:X} expected, "
+          f"{status}; access {result['access_ns']:.3f} ns (schematic, clean supply; run in {folder})")
+    return 0 if result["bit_errors"] == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+"""Figures of the read testbench from its waveforms."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from tatrom import timing
+from tatrom.image import BITS, ROOT, load_hex, load_order
+from tatrom.measure import (MeasureError, average, crossings, first_crossing, largest_excursion,
+                            load_waves, logic_level, value_at, wave)
+from tatrom.stimulus import RIPPLE_DELAY_NS
+
+NS = 1e-9
+
+
+def load_meta(path):
+    meta = {}
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 2:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        meta[parts[0]] = float(parts[1])
+    for key in ("vdd_dc", "sae_count", "reads"):
+        if key not in meta:
+            raise MeasureError(f"{path}: no {key}")
+    return meta
+
+
+def sample_time(i, reads):
+    """DOUT of read i is read just before the next read's output edge could move it."""
+    return (timing.read_start(i + 1) + timing.CLOCK_NS) * NS
+
+
+def q_valid_time(time, q, expected, supply, start, limit):
+    """Time from which q stays at the expected level up to limit, searched from start."""
+    if logic_level(value_at(time, q, limit), supply) != expected:
+        return math.nan
+    level = (0.8 if expected else 0.2) * supply
+    direction = +1 if expected else -1
+    entered = crossings(time, q, level, direction, start, limit)
+    return entered[-1] if entered else start
+
+
+def figures(time, waves, meta, words, order):
+    supply = meta["vdd_dc"]
+    sae_count = meta["sae_count"]
+    reads = int(meta["reads"])
+    if reads != len(order):
+        raise MeasureError(f"the run made {reads} reads, the order lists {len(order)}")
+
+    clock = wave(waves, "v(clk)")
+    dout = [wave(waves, f"v(dout{b})") for b in range(BITS)]
+    q = [wave(waves, f"v(xdut.q{b})") for b in range(BITS)]
+    x = [wave(waves, f"v(xdut.x{b})") for b in range(BITS)]
+    sae = wave(waves, "v(xdut.sae)")
+    idle = wave(waves, "v(xdut.idle)")
+    vclamp = wave(waves, "v(vclamp)")
+    current = -wave(waves, "i(vsup)")
+
+    errors = 0
+    access = []
+    slack = []
+    dips = []
+    lines = []
+    previous = 0
+    for i, addr in enumerate(order):
+        expected = words[addr]
+        events = timing.read_events(i, sae_count)
+        start = events["rise0"] * NS
+        edge = first_crossing(time, clock, supply / 2, +1, start - 0.5 * NS, start + 0.5 * NS)
+        if math.isnan(edge):
+            raise MeasureError(f"read {i}: no clock edge near rise 0")
+        got = 0
+        bad = 0
+        for b in range(BITS):
+            want = (expected >> b) & 1
+            level = logic_level(value_at(time, dout[b], sample_time(i, reads)), supply)
+            if level != want:
+                bad += 1
+            if level:
+                got |= 1 << b
+            if want != (previous >> b) & 1 and level == want:
+                t = first_crossing(time, dout[b], supply / 2, +1 if want else -1,
+                                   start, start + timing.READ_NS * NS)
+                if not math.isnan(t):
+                    access.append((t - edge) / NS)
+            dout_edge = events["dout_edge"] * NS
+            valid = q_valid_time(time, q[b], want, supply, events["sae_rise"] * NS - 2 * NS, dout_edge)
+            slack.append((dout_edge - valid) / NS if not math.isnan(valid) else -math.inf)
+        errors += bad
+        open_at = first_crossing(time, idle, supply / 2, -1, start, start + 6 * NS)
+        sense_at = first_crossing(time, sae, supply / 2, +1, start, start + timing.READ_NS * NS)
+        if math.isnan(open_at) or math.isnan(sense_at):
+            raise MeasureError(f"read {i}: IDLE fall or SAE rise not found")
+        dip = max(largest_excursion(time, x[b], vclamp, open_at, sense_at) for b in range(BITS))
+        dips.append(dip * 1e3)
+        phases = timing.ripple_phases(RIPPLE_DELAY_NS, reads, sae_count)[i]
+        near = ", ".join(f"{name} {phases[(name, +1)]:+.2f}/{phases[(name, -1)]:+.2f}"
+                         for name in ("rise0", "lrst_fall", "sae_rise", "dout_edge"))
+        lines.append(f"read {i:2d} address {addr:2d}: expected 0x{expected:X}, got 0x{got:X}, "
+                     f"{bad} bad bits, X dip {dip * 1e3:.1f} mV, ripple edges rising/falling ns from {near}")
+        previous = expected
+
+    window = (timing.read_start(0) * NS, timing.read_start(reads) * NS)
+    idd = average(time, current, *window) * 1e3
+    result = {
+        "bit_errors": errors,
+        "access_ns": max(access) if access else math.nan,
+        "idd_ma": idd,
+        "q_slack_ns": min(slack),
+        "x_dip_mv": max(dips),
+        "ripple_phase_worst_ns": timing.phase_coverage(RIPPLE_DELAY_NS, reads, sae_count),
+    }
+    return result, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--image", default=str(ROOT / "data" / "image.hex"))
+    parser.add_argument("--order", default=str(ROOT / "data" / "read_order.txt"))
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        time, waves = load_waves(folder / "read_waves.txt")
+        meta = load_meta(folder / "read_meta.txt")
+        result, lines = figures(time, waves, meta, load_hex(args.image), load_order(args.order))
+    except (OSError, MeasureError, ValueError) as error:
+        print(f"read_post: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in result.items():
+        if isinstance(value, float) and math.isinf(value):
+            value = math.nan
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+import math
+
+import numpy as np
+import pytest
+
+from tatrom import read_post, timing
+from tatrom.image import ROOT, load_hex
+from tatrom.measure import MeasureError, average, crossings, largest_excursion, load_waves
+
+SUPPLY = 1.8
+NAMES = (["v(clk)"] + [f"v(dout{b})" for b in range(4)] + ["i(vsup)", "v(vclamp)"]
+         + [f"v(xdut.q{b})" for b in range(4)] + ["v(xdut.sae)", "v(xdut.idle)"]
+         + [f"v(xdut.x{b})" for b in range(4)])
+
+
+def ramp(time, at, width=0.2, low=0.0, high=SUPPLY):
+    """A step centred on at (ns) with a linear edge of width ns."""
+    return low + (high - low) * np.clip((time - at) / width + 0.5, 0, 1)
+
+
+def pulse(time, up, down):
+    return ramp(time, up) - ramp(time, down)
+
+
+def words_and_order():
+    words = load_hex(ROOT / "data" / "image.hex")
+    zero = words.index(0x0)
+    ones = words.index(0xF)
+    return words, [zero, ones]
+
+
+def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_bit=None, dip_mv=20.0):
+    time = np.arange(0, timing.stop_time(2) + 0.001, 0.01)
+    phase = np.mod(time, timing.CLOCK_NS)
+    clock = SUPPLY * np.clip(np.where(phase < 2.5, phase / 0.2, (2.7 - phase) / 0.2), 0, 1)
+    waves = {"v(clk)": clock}
+    start = timing.read_start(1)
+    events = timing.read_events(1, 2)
+    for b in range(4):
+        dout = ramp(time, start + access[b])
+        if stuck_bit == b:
+            dout = np.zeros_like(time)
+        waves[f"v(dout{b})"] = dout
+        waves[f"v(xdut.q{b})"] = pulse(time, events["sae_rise"] + q_at[b], events["sae_rise"] + 5.0)
+        waves[f"v(xdut.x{b})"] = np.full_like(time, 0.3)
+    waves["v(xdut.x2)"] = waves["v(xdut.x2)"] - dip_mv * 1e-3 * pulse(time, start + 3.0, start + 3.5) / SUPPLY
+    # an excursion after SAE is outside the window and must not count
+    waves["v(xdut.x1)"] = waves["v(xdut.x1)"] - 0.09 * pulse(time, start + 16.0, start + 16.5) / SUPPLY
+    waves["i(vsup)"] = np.full_like(time, -0.6e-3)
+    waves["v(vclamp)"] = np.full_like(time, 0.3)
+    sae = np.zeros_like(time)
+    idle = np.full_like(time, SUPPLY)
+    for i in range(2):
+        e = timing.read_events(i, 2)
+        sae += pulse(time, e["sae_rise"], e["sae_rise"] + 5.0)
+        idle -= pulse(time, e["rise0"] + 1.5, e["rise0"] + 13.0)
+    waves["v(xdut.sae)"] = sae
+    waves["v(xdut.idle)"] = idle
+    return time * 1e-9, waves
+
+
+def write(folder, time, waves, names=NAMES, meta="vdd_dc 1.8\nsae_count 2\nreads 2\n"):
+    columns = [time] + [waves[n] for n in names]
+    with open(folder / "read_waves.txt", "w") as handle:
+        handle.write(" ".join(["time"] + list(names)) + "\n")
+        np.savetxt(handle, np.column_stack(columns))
+    (folder / "read_meta.txt").write_text(meta)
+
+
+def run(folder, capsys):
+    words, order = words_and_order()
+    order_file = folder / "order.txt"
+    order_file.write_text("".join(f"{a}\n" for a in order))
+    code = read_post.main(["--dir", str(folder), "--order", str(order_file)])
+    out = capsys.readouterr().out
+    figures = {}
+    for line in out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return code, figures
+
+
+def test_known_answer(tmp_path, capsys):
+    write(tmp_path, *synthetic())
+    code, figures = run(tmp_path, capsys)
+    assert code == 0
+    assert figures["bit_errors"] == 0
+    assert figures["access_ns"] == pytest.approx(13.4, abs=0.02)
+    assert figures["idd_ma"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["x_dip_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["q_slack_ns"] == pytest.approx(2.5 - 0.5 - 0.06, abs=0.03)
+
+
+def test_worst_access_in_both_orders(tmp_path, capsys):
+    write(tmp_path, *synthetic(access=(13.4, 12.7, 12.9, 13.1)))
+    assert run(tmp_path, capsys)[1]["access_ns"] == pytest.approx(13.4, abs=0.02)
+    write(tmp_path, *synthetic(access=(12.7, 12.9, 13.1, 13.4)))
+    assert run(tmp_path, capsys)[1]["access_ns"] == pytest.approx(13.4, abs=0.02)
+
+
+def test_worst_slack_in_both_orders(tmp_path, capsys):
+    write(tmp_path, *synthetic(q_at=(1.5, 0.5, 0.5, 0.5)))
+    first = run(tmp_path, capsys)[1]["q_slack_ns"]
+    write(tmp_path, *synthetic(q_at=(0.5, 0.5, 0.5, 1.5)))
+    second = run(tmp_path, capsys)[1]["q_slack_ns"]
+    assert first == pytest.approx(0.94, abs=0.03)
+    assert second == pytest.approx(first, abs=1e-6)
+
+
+def test_a_stuck_bit_is_an_error_and_not_an_access(tmp_path, capsys):
+    write(tmp_path, *synthetic(access=(12.9, 12.8, 12.7, 14.5), stuck_bit=3))
+    code, figures = run(tmp_path, capsys)
+    assert figures["bit_errors"] == 1
+    assert figures["access_ns"] == pytest.approx(12.9, abs=0.02)
+
+
+def test_an_unresolved_output_is_an_error(tmp_path, capsys):
+    time, waves = synthetic()
+    waves["v(dout1)"] = np.minimum(waves["v(dout1)"], 0.9)
+    write(tmp_path, time, waves)
+    assert run(tmp_path, capsys)[1]["bit_errors"] == 1
+
+
+def test_a_missing_vector_fails(tmp_path, capsys):
+    time, waves = synthetic()
+    write(tmp_path, time, waves, names=[n for n in NAMES if n != "v(xdut.sae)"])
+    code, figures = run(tmp_path, capsys)
+    assert code != 0 and figures == {}
+
+
+def test_a_garbled_file_fails(tmp_path, capsys):
+    write(tmp_path, *synthetic())
+    text = (tmp_path / "read_waves.txt").read_text().splitlines()
+    text[5] = "0.1 nonsense"
+    (tmp_path / "read_waves.txt").write_text("\n".join(text))
+    code, figures = run(tmp_path, capsys)
+    assert code != 0 and figures == {}
+
+
+def test_missing_meta_fails(tmp_path, capsys):
+    write(tmp_path, *synthetic(), meta="vdd_dc 1.8\n")
+    assert run(tmp_path, capsys)[0] != 0
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    assert run(tmp_path, capsys)[0] != 0
+
+
+def test_crossings_direction():
+    t = np.linspace(0, 4, 401)
+    v = np.sin(np.pi * t / 2)
+    rising = crossings(t, v, 0.5, +1)
+    falling = crossings(t, v, 0.5, -1)
+    assert rising[0] == pytest.approx(1 / 3, abs=1e-3)
+    assert falling[0] == pytest.approx(5 / 3, abs=1e-3)
+
+
+def test_average_and_excursion():
+    t = np.linspace(0, 2, 201)
+    v = np.where(t < 1, 1.0, 3.0)
+    assert average(t, v, 0, 2) == pytest.approx(2.0, abs=0.02)
+    assert average(t, v, 0, 0.5) == pytest.approx(1.0)
+    ref = np.zeros_like(t)
+    assert largest_excursion(t, -v, ref, 0, 0.5) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        average(t, v, 1, 3)
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0 0\n2 1\n1 2\n")
+    with pytest.raises(MeasureError):
+        load_waves(path)
