@@ -31,7 +31,7 @@ rwl wl_drive wl 2k
 Cwwl wl 0 25f
 
 * data bitline with 15 off cells
-* vcell only reads the cell current, it carries no signal.
+* vcell is an ammeter at the cell source and carries no signal.
 xcell bl0 wl cell_source 0 sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 vcell cell_source 0 0
 xoff1 bl0 0 0 0 sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
@@ -99,6 +99,7 @@ xroff15 rbl 0 0 0 sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 nf=1 ad=0.1218 as=0.1218
 Cwrbl rbl 0 1.5f
 
 * reference path
+* the reference conveyor is never idled because its cell is always on
 xrmux rbl 0 0 0 vdd 0 0 0 rx 0 colmux4
 Cwrx rx 0 3f
 xrconveyor rx rx rz vclamp vbp 0 vdd 0 conveyor
@@ -113,6 +114,7 @@ Cwsn1 sn1 0 5f
 Cwsn2 sn2 0 5f
 Cwsn3 sn3 0 5f
 
+* newly selected bitline starts discharged
 .ic v(bl0)=0
 .options noinit
 
@@ -120,6 +122,7 @@ Cwsn3 sn3 0 5f
 set num_threads=1
 save v(q) v(vdd) i(vcell)
 
+* cell fully on
 alterparam gate_fraction = 1
 reset
 tran 20p 14n
@@ -131,6 +134,7 @@ let q_on = level gt supply/2
 set i_on = "$&i_on"
 set q_on = "$&q_on"
 
+* cell off
 alterparam gate_fraction = 0
 reset
 tran 20p 14n
@@ -146,6 +150,7 @@ if ($q_on = 0) | ($q_off = 1)
   quit 1
 end
 
+* bisection on the wordline level
 set low = 0
 set high = 1
 set i_high = $i_on

@@ -43,14 +43,15 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l21 lab=SN}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=LRST_B}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l23 lab=SN_B}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 lab=VDD}
-T {input inverter, trip near mid-rail at 11 uA tt} 880 -270 0 0 0.2 0.2 {}
+T {input inverter, 11 uA at its trip point (tt)} 880 -270 0 0 0.2 0.2 {}
 T {lvt keeps the trip above 0.75 V cold} 880 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l26 lab=SN}
 C {devices/lab_pin.sym} 920 -170 0 0 {name=l27 lab=SN_B}
 C {devices/lab_pin.sym} 920 -200 0 0 {name=l28 lab=VDD}
-T {long, narrow for low standing current} 880 50 0 0 0.2 0.2 {}
+T {long and narrow for low standing current} 880 50 0 0 0.2 0.2 {}
+T {its offset is nulled on SN during reset} 880 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l29 lab=SN_B}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l30 lab=SN}
@@ -98,6 +99,12 @@ C {devices/lab_pin.sym} 1520 120 0 0 {name=l61 lab=Q}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l62 lab=SAE_B}
 C {devices/lab_pin.sym} 1520 180 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l64 lab=VSS}
+T {low clamp, keeps the sinking mirror out of triode} 580 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M17 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l76 lab=SN_B}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l77 lab=SN}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l78 lab=VSS}
 T {wire loads} 1780 -370 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 -300 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 -330 0 0 {name=l65 lab=SN}

@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix now in the design.
+
+Array image and read order
+--------------------------
+
+The first read order rotated the column groups with the pattern (group
+i + i div 4, pattern i mod 4) and took the rows as 9i mod 16. Every column group
+then read all four patterns, but a swap of ADDR1 and ADDR5 opened a word that
+always held the same pattern as the one asked for, so no image could reveal
+it. The order is now an explicit list, ``data/read_order.txt``, found by a
+search over rows and Latin-square group rotations for one in which every stuck
+or swapped address bit and every swapped predecoded line changes a word.
+
+The review asked for ripple edges of both polarities within 0.5 ns of rise 0,
+fall k-1, rise k and fall k in some read. With continuous 40 ns reads and a
+38.46 ns half period, an edge of one polarity moves by 3.08 ns from one read to
+the next of its polarity, and sixteen reads span only 25 ns of the cycle. The
+best ripple delay (0.08 ns) leaves one event 1.25 ns from its nearest edge. The
+delay is kept at that best value and the 0.5 ns case stays an expected failure
+in ``tests/test_timing.py``.
+
+Read testbench run time
+-----------------------
+
+With a 50 ps print step ngspice also limits its internal step to 50 ps, and one
+tt read of sixteen words took over 7 minutes of CPU. A 0.5 ns print step lets
+the breakpoints of the sources and the truncation error set the step, and the
+same run takes about 5 minutes with the same bit decisions.
+
+Sequencer
+---------
+
+WLEN and LRST are each set on one clock edge and cleared on the other. Set and
+clear logic broke when the next read started on the last edge of the one
+before (k = 1 chained every two clocks). Each output is now the exclusive-or of
+a rising-edge and a falling-edge toggle, so only one input of the gate moves at
+any edge and the output cannot glitch.
+
+With ``splitnets -ports`` the gate netlist's ports became escaped bus bits that
+the testbench could not bind. The option was dropped and the SPICE writer
+names the bits ADDR0 to ADDR5 itself.
+
+The first reset test of the Icarus bench fired 0.5 ns after SAE rose, so SAE's
+two real edges fell inside one checked half cycle and the bench reported extra
+edges. The reset now comes 2.2 ns after rise k.
+
+Own subcircuits must not carry the kit's cell prefix. A wrapper named
+``sky130_fd_sc_hd__inv_1_wrap`` was taken by the sign-off command for a kit cell
+and refused for lack of a kit netlist.
+
+Conveyor and bias
+-----------------
+
+The first bias (diode 4/1, tail 2/1) needed 1.38 V of VSG at sf, -40 C, so the
+OTA tail was 110 mV short of saturation. The diode was widened to 20/1 and the
+tail to 8/1, which puts both in weak inversion.
+
+A 2/0.35 input pair missed the tail margin. A 20/0.3 pair balances the tail and
+ceiling margins (104 and 121 mV at exactly 1.62 V at their worst corners).
+
+With a plain capacitor on the clamp gate the phase margin fell to 30 to 45
+degrees near 0.1 to 1 uA of clamp current. A series zero (about 21 kohm of
+res_high_po with about 170 fF of MIM) raised the worst case of the sweep to 59
+to 66 degrees.
+
+A 200 fF capacitor from the clamp gate to X flattened the margin but slowed
+settling to 6 to 7 ns and let X dip to 0.10 V. It was removed.
+
+A standing current of a few microamperes still let X dip to 0.14 V on a read
+of a 1. The standing current is now a replica cell (nfet_01v8 0.42/0.45, gate
+on IDLE), so the clamp carries about I_on between reads and the handover to
+the real cell is nearly seamless. IDLE must fall together with the wordline
+(0.1 ns early gave 50 mV more dip at ss), so it is made by a replica wordline
+driver in the row decoder.
+
+On a read of a 0 the clamp is cut off when IDLE falls, and the charge still on
+its gate lifts X to about 0.41 to 0.44 V, 110 to 160 mV above VCLAMP, against
+the 50 mV budget for X. A slower IDLE fall did not help, and a smaller standing
+current broke the reads of a 1. This is open.
+
+The stability testbench's sweep found a pole below 100 Hz at ss with the cell
+off, so the sweep starts at 1 Hz.

@@ -1,0 +1,98 @@
+# Tatrom
+
+Tatrom is a 256-bit mask-ROM macro for SKY130 that holds 64 words of 4 bits,
+such as the calibration and lens-shading tables of an image sensor. It reads at
+a 25 MHz cycle from a 200 MHz clock while the 1.8 V supply carries 100 mV of
+ripple. Each selected bitline is held at 0.3 V by a regulated-cascode current
+conveyor, and the cell current is copied into a high-impedance sense node. There
+it is compared with half the current of an always-on reference cell, and a
+current-mode latch resolves the difference. The bitline never swings, so the
+decision depends on a current ratio and not on a precharged voltage.
+
+## Block diagram
+
+```
+ CLK RST_N READ ADDR[5:0] SAE_DLY[2:0]                      VCLAMP   IBIAS
+        |                                                      |        |
+ +------v------+ ROW[3:0], WLEN  +-------------+ WL[15:0]    +--v--------v--+
+ |  sequencer  |---------------->| row_decoder |-------+     |     bias     |
+ | (kit cells) |                 | + replica   |--IDLE-|--+  +------+-------+
+ |             |                 +-------------+       |  |         | VBP, VCLAMP
+ |             |                              +--------v--|---------|---------+
+ |             | CSEL[3:0]                    |  rom_array 16 x 16 + reference |
+ |             |-----------+                  +----+---------------------+----+
+ |             |           |                   BL[15:0]                 RBL
+ |             |           +----------> 4 x colmux4                colmux4
+ |             |                             | X[3:0]                  | RX
+ |             |                        4 x conveyor <-- IDLE      conveyor
+ |             |                             | SN[3:0]                 | RZ
+ |             |                             |<---- I_ref / 2 --- refmirror
+ |             | SAE, LRST              4 x latch
+ |             |<----------------------------+ Q[3:0]
+ +------+------+
+        | DOUT[3:0]
+```
+
+| Block | Form | Function |
+|---|---|---|
+| `sequencer` | SystemVerilog, synthesised onto sky130_fd_sc_hd | Registers the address, runs WLEN, LRST and SAE, registers DOUT |
+| `row_decoder` | SPICE | Two 2-to-4 static predecoders, 16 `wl_driver` units and a replica wordline that makes IDLE |
+| `wl_driver` | xschem | NAND3 of the predecoded lines and WLEN into three tapered inverters |
+| `rom_array` | SPICE typed from `data/image.hex` | 16 x 16 nfet_01v8 cells (0.42/0.45) and a reference column, with bitline and wordline R and C of a logic-rule cell pitch |
+| `colmux4` | xschem | Four nfet_01v8 pass gates, bit b on column 4b + ADDR[1:0] |
+| `conveyor` | xschem | PMOS-input 5-transistor OTA driving an nfet_01v8_lvt clamp, pfet_01v8_lvt mirror to the sense node, standing current while IDLE is high |
+| `refmirror` | xschem | NMOS diode of two units and four single-unit outputs, each sinking I_ref/2 |
+| `latch` | xschem | Auto-zeroed inverter that holds SN at its trip voltage while LRST is high, regenerating at SAE |
+| `bias` | xschem | PMOS diode for the 10 uA bias, MIM decoupling of VCLAMP and VBP |
+
+A read starts at the rising clock edge that samples READ high while the
+sequencer is idle. With k = SAE_DLY (0 is taken as 1), LRST falls at the falling
+edge k-1, SAE rises at rising edge k, and DOUT registers Q at the falling edge
+k, so a read takes k + 1 clock cycles.
+
+## Results
+
+Figures are from the schematic netlists with junction areas and estimated wire
+loads, simulated in ngspice by the sign-off command's benches. Nothing is drawn
+or extracted yet.
+
+RESULTS_TABLE
+
+Open rows and parts not built yet are listed, with their reasons, in
+`signoff/pending`.
+
+## Use
+
+    make read ADDR=5          # reads one word at transistor level (CORNER=tt TEMP=27 by default)
+    make test                 # builds everything from source, runs the tests and the sign-off
+
+`make read` reads the word at ADDR after a word that differs from it in every
+bit, and prints the word and its access time from the clock edge.
+
+`make test` netlists the xschem cells, types the array from the image,
+synthesises the sequencer with Yosys and writes its SPICE subcircuit, runs the
+Python tests and the Icarus testbench of the sequencer, and then runs
+`signoff run` on each configuration in `signoff/`.
+
+## Tools
+
+The project needs ngspice, xschem, Yosys, Icarus Verilog, Python 3 with numpy
+and pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command
+that judges the benches against the locked limits in
+`signoff/tatrom.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that every failing item stands in
+`signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells |
+| `spice/` | Row decoder and top level |
+| `rtl/`, `tb/` | Sequencer and its Icarus testbench |
+| `benches/` | ngspice testbenches |
+| `data/` | ROM image and the read testbench's address order |
+| `tatrom/` | Python: image rules, stimulus and waveform measurements |
+| `scripts/` | Array and SPICE writers, synthesis, single-word read |
+| `signoff/` | Sign-off configuration, locked limits, pending list |
+| `doc/` | Design review table and design notes |
