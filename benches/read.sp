@@ -8,6 +8,9 @@
 .csparam vdd_dc={vdd+ripple_dc}
 .csparam sae_count={sae_count}
 
+* the whole circuit has some 2,000 transistors: KLU and gear halve the time at sf
+.options klu method=gear
+
 * supply, square ripple at 13 MHz with 1 ns edges
 Vsup vsup 0 pulse({vdd+ripple_dc-ripple_pp/2} {vdd+ripple_dc+ripple_pp/2} {ripple_delay} 1n 1n 37.4615n 76.923n)
 Rsup vsup vdd 0.5
