@@ -84,3 +84,9 @@ current broke the reads of a 1. This is open.
 
 The stability testbench's sweep found a pole below 100 Hz at ss with the cell
 off, so the sweep starts at 1 Hz.
+
+At sf the read of sixteen words ran past its time-out: Newton needed about ten
+iterations a time point there against five at tt, and each iteration of the
+2,000-transistor circuit costs about 12 ms with the default sparse solver. The
+read testbench now selects KLU and gear integration, which cut the transient
+time of a 60 ns stretch at sf from 34 s to 18 s with the same decisions.

@@ -56,7 +56,34 @@ Figures are from the schematic netlists with junction areas and estimated wire
 loads, simulated in ngspice by the sign-off command's benches. Nothing is drawn
 or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.11 ns | ss | met |
+| Sixteen words read under ripple | 0 bit errors | 0 | every corner | met |
+| Sixteen words read on a clean supply | 0 bit errors | 0 | tt | met |
+| Supply current in continuous reads | at most 1.2 mA | 0.52 mA | tt | met |
+| Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 31.3 dB | ff | met |
+| Clamp phase margin at I_on, full bitline | at least 55 deg | 106 deg | ff | met |
+| Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.078 | ss | met |
+| Model settling against transistors | within 15% | | | model not built |
+| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
+| Sequencer bench around the model, flow timing and routing | | | | not built |
+| Rejection, stretch | at least 26 dB | 31.3 dB | ff | met |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.09 ns | ss | unmet (7.87 ns at tt) |
+| Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | met |
+
+The read figures come from `signoff sim signoff/tatrom.toml read --corner C`
+for each of the five corners, and the psrr, stability and offset figures from
+the clean run of `signoff run signoff/tatrom.toml --only faults`, all on the
+first cut of the circuit. The read runs at ss, ff and fs were made before the
+read testbench moved to the KLU solver and gear integration. At tt and sf the
+read was run both ways, with the same bits and access within 15 ps. Each run also prints the design review's
+own figures. The latch's Q is valid 1.45 ns (ss) or more ahead of the DOUT
+edge. On reads of a 1 the bitline stays within 35 mV of VCLAMP, but on reads of
+a 0 it rises 110 to 200 mV above it because the clamp cuts off with charge on
+its gate, against the 50 mV budget. The OTA tail, OTA ceiling and clamp
+headroom margins are at least 144, 130 and 245 mV at their worst corners with
+the supply at 1.67 V.
 
 Open rows and parts not built yet are listed, with their reasons, in
 `signoff/pending`.
