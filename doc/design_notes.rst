@@ -90,3 +90,23 @@ iterations a time point there against five at tt, and each iteration of the
 2,000-transistor circuit costs about 12 ms with the default sparse solver. The
 read testbench now selects KLU and gear integration, which cut the transient
 time of a 60 ns stretch at sf from 34 s to 18 s with the same decisions.
+
+Latch and offset testbench
+--------------------------
+
+The first input inverter of the latch (L = 1 um, lvt PMOS 0.42 um wide) could
+not source the 20 uA of net current that the sense node carries during reset,
+and SN fell to ground. The inverter is now an lvt PMOS of 1/0.5 with an NMOS of
+0.42/0.5, which holds SN near its trip point (0.97 V at tt) against that current.
+
+Sense nodes that read a 0 fell to ground while integrating and drove their
+refmirror outputs into triode. Their channel charge pulled the shared mirror
+gate down and cut the sink current of the other outputs by about 17% for 1 ns,
+an offset of -4.3% at tt that depended on the other bits of the word. A source
+follower (nfet_01v8 0.42/1 from VDD, gate on the inverter output) now keeps a
+falling SN above 0.23 to 0.56 V until SAE, and the offset at tt moved to +0.3%
+for about 4 uA more average current on a bit 0.
+
+In the offset testbench the bracket check first passed silently, because in an
+ngspice control block ``>`` inside ``let`` is output redirection and left the
+compared vector undefined. The comparison now uses ``gt``.

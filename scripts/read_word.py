@@ -82,7 +82,7 @@ def main():
     time, waves = read_post.load_waves(folder / "read_waves.txt")
     meta = read_post.load_meta(folder / "read_meta.txt")
     result, lines = read_post.figures(time, waves, meta, words, addresses)
-    print(lines[-1])
+    print(lines[-1].split(", ripple")[0])
     status = "correct" if result["bit_errors"] == 0 else f"{result['bit_errors']} bit errors in the two reads"
     print(f"address {args.address} at {args.corner}, {temp:g} C: word 0x{target:X} expected, "
           f"{status}; access {result['access_ns']:.3f} ns (schematic, clean supply; run in {folder})")

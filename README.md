@@ -58,7 +58,7 @@ or extracted yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.11 ns | ss | met |
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.12 ns | ss | met |
 | Sixteen words read under ripple | 0 bit errors | 0 | every corner | met |
 | Sixteen words read on a clean supply | 0 bit errors | 0 | tt | met |
 | Supply current in continuous reads | at most 1.2 mA | 0.52 mA | tt | met |
@@ -69,21 +69,21 @@ or extracted yet.
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
 | Sequencer bench around the model, flow timing and routing | | | | not built |
 | Rejection, stretch | at least 26 dB | 31.3 dB | ff | met |
-| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.09 ns | ss | unmet (7.87 ns at tt) |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.12 ns | ss | unmet (7.87 ns at tt) |
 | Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | met |
+| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.51 ns | ss | met |
+| OTA tail headroom above VDSAT (own row) | at least 40 mV | 144 mV | sf | met |
+| Clamp gate below the OTA ceiling (own row) | at least 40 mV | 130 mV | fs | met |
+| Clamp VDS above VDSAT (own row) | at least 100 mV | 245 mV | sf | met |
 
-The read figures come from `signoff sim signoff/tatrom.toml read --corner C`
-for each of the five corners, and the psrr, stability and offset figures from
-the clean run of `signoff run signoff/tatrom.toml --only faults`, all on the
-first cut of the circuit. The read runs at ss, ff and fs were made before the
-read testbench moved to the KLU solver and gear integration. At tt and sf the
-read was run both ways, with the same bits and access within 15 ps. Each run also prints the design review's
-own figures. The latch's Q is valid 1.45 ns (ss) or more ahead of the DOUT
-edge. On reads of a 1 the bitline stays within 35 mV of VCLAMP, but on reads of
-a 0 it rises 110 to 200 mV above it because the clamp cuts off with charge on
-its gate, against the 50 mV budget. The OTA tail, OTA ceiling and clamp
-headroom margins are at least 144, 130 and 245 mV at their worst corners with
-the supply at 1.67 V.
+Every figure is from the `signoff run` of `make test` in a fresh clone of this
+circuit, at the locked corners (the supply rides at 1.67, 1.8 and 1.93 V). The
+headroom rows are therefore taken at 1.67 V and not at 1.62 V. Hand runs at
+exactly 1.62 V gave 104 mV of tail margin and 203 mV of clamp VDS margin at sf,
+-40 C, and 121 mV of ceiling margin at fs, 105 C. On reads of a 1 the bitline
+stays within 35 mV of VCLAMP, but on reads of a 0 it rises 130 to 200 mV above
+it, because the clamp cuts off with charge on its gate, against the 50 mV
+budget.
 
 Open rows and parts not built yet are listed, with their reasons, in
 `signoff/pending`.
