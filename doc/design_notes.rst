@@ -78,8 +78,8 @@ the real cell is nearly seamless. IDLE must fall together with the wordline
 driver in the row decoder.
 
 On a read of a 0 the clamp is cut off when IDLE falls, and the charge still on
-its gate lifts X to about 0.41 to 0.44 V, 110 to 160 mV above VCLAMP, against
-the 50 mV budget for X. A slower IDLE fall did not help, and a smaller standing
+its gate lifts X by 130 to 200 mV above VCLAMP over the corners of the read
+testbench, against the 50 mV budget for X. A slower IDLE fall did not help, and a smaller standing
 current broke the reads of a 1. This is open.
 
 The stability testbench's sweep found a pole below 100 Hz at ss with the cell
