@@ -45,6 +45,11 @@ decision depends on a current ratio and not on a precharged voltage.
 | `latch` | xschem | Auto-zeroed inverter that holds SN at its trip voltage while LRST is high, regenerating at SAE |
 | `bias` | xschem | PMOS diode for the 10 uA bias, MIM decoupling of VCLAMP and VBP |
 
+The leaf schematics were first typed out by short throwaway scripts, not drawn
+in the editor, and are kept and edited as xschem schematics from here on. The
+array, the sequencer's SPICE subcircuit and the read stimulus are written in the
+build by committed scripts.
+
 A read starts at the rising clock edge that samples READ high while the
 sequencer is idle. With k = SAE_DLY (0 is taken as 1), LRST falls at the falling
 edge k-1, SAE rises at rising edge k, and DOUT registers Q at the falling edge
