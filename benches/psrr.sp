@@ -1,9 +1,9 @@
 * supply rejection to the clamped bitline of one data path at 10 MHz
 .include $ROOT/build/spice/rom_array.spice
-.param ripple_dc=0
 
+* supply at the corner's own limit (1.62 V at ss, sf, fs), not at the ripple's centre
 * supply and bench references
-vdd vdd_source 0 dc {vdd+ripple_dc} ac 1
+vdd vdd_source 0 dc {vdd} ac 1
 rdd vdd_source vdd 0.5
 vss vss 0 0
 vclamp clamp_source 0 0.3
@@ -12,7 +12,7 @@ ibias ibias 0 10u
 ribias ibias 0 1meg
 
 * logic levels
-vhigh high_source 0 {vdd+ripple_dc}
+vhigh high_source 0 {vdd}
 rpa high_source pa 50
 rpb high_source pb 50
 rwlen high_source wlen 50

@@ -1,9 +1,10 @@
 * clamp loop stability of one data path, Tian's method at the bitline break
 .include $ROOT/build/spice/rom_array.spice
-.param ripple_dc=0 wl_gate={vdd+ripple_dc}
+.param wl_gate={vdd}
 
+* supply at the corner's own limit (1.62 V at ss, sf, fs), not at the ripple's centre
 * supply and bench references
-vdd vdd_source 0 {vdd+ripple_dc}
+vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.5
 vss vss 0 0
 vclamp clamp_source 0 0.3
@@ -12,7 +13,7 @@ ibias ibias 0 10u
 ribias ibias 0 1meg
 
 * logic levels
-vhigh high_source 0 {vdd+ripple_dc}
+vhigh high_source 0 {vdd}
 rsel high_source sel_on 50
 rref high_source ref_sel 50
 vlow low_source 0 0

@@ -67,25 +67,25 @@ or extracted yet.
 | Sixteen words read under ripple | 0 bit errors | 0 | every corner | met |
 | Sixteen words read on a clean supply | 0 bit errors | 0 | tt | met |
 | Supply current in continuous reads | at most 1.2 mA | 0.52 mA | tt | met |
-| Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 31.3 dB | ff | met |
+| Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 31.1 dB | ff | met |
 | Clamp phase margin at I_on, full bitline | at least 55 deg | 106 deg | ff | met |
 | Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.078 | ss | met |
 | Model settling against transistors | within 15% | | | model not built |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
 | Sequencer bench around the model, flow timing and routing | | | | not built |
-| Rejection, stretch | at least 26 dB | 31.3 dB | ff | met |
+| Rejection, stretch | at least 26 dB | 31.1 dB | ff | met |
 | Access with sense enable at 5 ns, stretch | at most 8 ns | 8.12 ns | ss | unmet (7.87 ns at tt) |
 | Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | met |
 | Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.51 ns | ss | met |
-| OTA tail headroom above VDSAT (own row) | at least 40 mV | 144 mV | sf | met |
-| Clamp gate below the OTA ceiling (own row) | at least 40 mV | 130 mV | fs | met |
-| Clamp VDS above VDSAT (own row) | at least 100 mV | 245 mV | sf | met |
+| OTA tail headroom above VDSAT (own row) | at least 40 mV | 104 mV | sf | met |
+| Clamp gate below the OTA ceiling (own row) | at least 40 mV | 121 mV | fs | met |
+| Clamp VDS above VDSAT (own row) | at least 100 mV | 203 mV | sf | met |
 
 Every figure is from the `signoff run` of `make test` in a fresh clone of this
-circuit, at the locked corners (the supply rides at 1.67, 1.8 and 1.93 V). The
-headroom rows are therefore taken at 1.67 V and not at 1.62 V. Hand runs at
-exactly 1.62 V gave 104 mV of tail margin and 203 mV of clamp VDS margin at sf,
--40 C, and 121 mV of ceiling margin at fs, 105 C. On reads of a 1 the bitline
+circuit, at the locked corners. The read testbench centres the ripple on 1.67,
+1.8 and 1.93 V, while the psrr and stability testbenches hold the supply at the
+corner's own limit (1.62 V at ss, sf and fs, 1.98 V at ff), where the headroom
+budgets are set. On reads of a 1 the bitline
 stays within 35 mV of VCLAMP, but on reads of a 0 it rises 130 to 200 mV above
 it, because the clamp cuts off with charge on its gate, against the 50 mV
 budget.
