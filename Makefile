@@ -16,7 +16,7 @@ TEMP ?=
 
 all: build
 
-build: netlist array stimulus sequencer
+build: netlist array stimulus sequencer layout
 
 netlist: $(CELL_NETLISTS)
 
@@ -26,19 +26,28 @@ build/xschem/%.spice: cells/%.sch
 	@! grep -qi 'error\|not found\|no such' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
-array: build/spice/rom_array.spice
+array: build/spice/rom_array.spice build/spice/rom_array_full.spice
 
 build/spice/rom_array.spice: data/image.hex data/read_order.txt scripts/make_array.py tatrom/image.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/make_array.py data/image.hex $@
 
-stimulus: build/spice/read_stimulus.spice
+build/spice/rom_array_full.spice: tests/cases/image_all_ones.hex scripts/make_array.py tatrom/image.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/make_array.py --load-only $< $@
+
+stimulus: build/spice/read_stimulus.spice build/spice/edge_stimulus.spice
 
 build/spice/read_stimulus.spice: data/read_order.txt tatrom/stimulus.py tatrom/timing.py
 	@mkdir -p build/spice
 	$(PYTHON) -m tatrom.stimulus $@
 
+build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/timing.py tatrom/image.py
+	@mkdir -p build/spice
+	$(PYTHON) -m tatrom.stimulus --order $< $@
+
 include mk/sequencer.mk
+include mk/layout.mk
 
 test: build
 	@echo "=== pytest at $$(date +%T)"
@@ -50,6 +59,13 @@ test: build
 read: build
 	$(PYTHON) scripts/read_word.py --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
-pattern corners mismatch layout lvs pex model datasheet:
+# sweeps too long for the sign-off run; each writes its record under doc/
+corners: build
+	$(PYTHON) scripts/corners.py
+
+mismatch: build
+	$(PYTHON) scripts/mismatch.py
+
+pattern lvs pex model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"
 	@exit 1

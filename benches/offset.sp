@@ -1,5 +1,4 @@
 * sense offset test
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 gate_fraction=1
 
 * supply and bias pins

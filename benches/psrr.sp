@@ -1,5 +1,5 @@
 * supply rejection to the clamped bitline of one data path at 10 MHz
-.include $ROOT/build/spice/rom_array.spice
+.include $ROOT/build/spice/rom_array_full.spice
 
 * supply at the corner's own limit (1.62 V at ss, sf, fs), not at the ripple's centre
 * supply and bench references
@@ -30,8 +30,10 @@ xdriver pa pb wlen wl0 vdd vss wl_driver
 xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd vss rom_array
 
-* data path, column 5 in group 1
-xmux bl4 bl5 bl6 bl7 sel_off sel_on sel_off sel_off x vss colmux4
+* data path, column 5 in group 1, on a bitline with all sixteen drains
+* vix is an ammeter and carries no signal
+xmux bl4 bl5 bl6 bl7 sel_off sel_on sel_off sel_off xm vss colmux4
+vix xm x 0
 xconv x x sn vclamp vbp idle vdd vss conveyor
 xlatch sn sae lrst q vdd vss latch
 cwq q vss 5f
@@ -46,7 +48,7 @@ xbias ibias vbp vclamp vdd vss bias
 set num_threads=1
 op
 set point_op = $curplot
-let i_clamp = abs(@m.xconv.xm6.msky130_fd_pr__nfet_01v8_lvt[id])
+let i_clamp = abs(i(vix))
 let x_mv = 1000*v(x)
 let wl_mv = 1000*v(wl0)
 echo "info x_mv $&x_mv wl_mv $&wl_mv i_clamp $&i_clamp"

@@ -1,5 +1,5 @@
 * clamp loop stability of one data path, Tian's method at the bitline break
-.include $ROOT/build/spice/rom_array.spice
+.include $ROOT/build/spice/rom_array_full.spice
 .param wl_gate={vdd}
 
 * supply at the corner's own limit (1.62 V at ss, sf, fs), not at the ripple's centre
@@ -29,11 +29,15 @@ rwl wl_source wl0 1k
 xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd vss rom_array
 
-* data path, column 5 in group 1
-xmux bl4 bl5 bl6 bl7 sel_off sel_on sel_off sel_off x vss colmux4
+* data path, column 5 in group 1, on a bitline with all sixteen drains
+* vix, viz and vicv are ammeters and carry no signal
+xmux bl4 bl5 bl6 bl7 sel_off sel_on sel_off sel_off xm vss colmux4
+vix xm x 0
 vbreak xs x dc 0 ac 1
 iinject 0 x dc 0 ac 0
-xconv x xs sn vclamp vbp idle vdd vss conveyor
+vicv vdd cv_vdd 0
+xconv x xs z vclamp vbp idle cv_vdd vss conveyor
+viz z sn 0
 xlatch sn sae lrst q vdd vss latch
 cwq q vss 5f
 
@@ -42,6 +46,23 @@ xrmux rbl vss vss vss ref_sel sel_off sel_off sel_off rx vss colmux4
 xrconv rx rx rz vclamp vbp vss vdd vss conveyor
 xref rz vdd sn vdd vdd vdd vss refmirror
 xbias ibias vbp vclamp vdd vss bias
+
+* headroom replicas: kit devices of the tail, the input on XS and the clamp, each held
+* at its conveyor device's terminal voltages, because a drawn conveyor's own devices
+* are renumbered in the extraction and cannot be read by name
+xrtail rtail_d rtail_g rtail_s rtail_s sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+ertail_d rtail_d 0 xconv.tail 0 1
+ertail_g rtail_g 0 vbp 0 1
+ertail_s rtail_s 0 cv_vdd 0 1
+xrinput rinput_d rinput_g rinput_s rinput_b sky130_fd_pr__pfet_01v8 L=0.3 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+erinput_d rinput_d 0 xconv.gc 0 1
+erinput_g rinput_g 0 xs 0 1
+erinput_s rinput_s 0 xconv.tail 0 1
+erinput_b rinput_b 0 cv_vdd 0 1
+xrclamp rclamp_d rclamp_g rclamp_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+erclamp_d rclamp_d 0 xconv.pg 0 1
+erclamp_g rclamp_g 0 xconv.gc 0 1
+erclamp_s rclamp_s 0 x 0 1
 
 .control
 set num_threads=1
@@ -54,14 +75,14 @@ let clamp_vds_margin_mv = 1e31
 let mux_drop_mv = 1e31
 let mirror_error_pct = 1e31
 let conveyor_ua = 1e31
-let tail_margin_mv = 1000*(v(vdd) - v(xconv.tail) - abs(@m.xconv.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let ceiling_margin_mv = 1000*(v(xconv.tail) - abs(@m.xconv.xm3.msky130_fd_pr__pfet_01v8[vdsat]) - v(xconv.gc))
-let clamp_vds_margin_mv = 1000*(v(xconv.pg) - v(x) - abs(@m.xconv.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let tail_margin_mv = 1000*(v(cv_vdd) - v(xconv.tail) - abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let ceiling_margin_mv = 1000*(v(xconv.tail) - abs(@m.xrinput.msky130_fd_pr__pfet_01v8[vdsat]) - v(xconv.gc))
+let clamp_vds_margin_mv = 1000*(v(xconv.pg) - v(x) - abs(@m.xrclamp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let mux_drop_mv = 1000*(v(x) - v(bl5))
-let i_clamp = abs(@m.xconv.xm6.msky130_fd_pr__nfet_01v8_lvt[id])
-let i_copy = abs(@m.xconv.xm9.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xconv.xm10.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_clamp = abs(i(vix))
+let i_copy = abs(i(viz))
 let mirror_error_pct = 100*(i_copy/i_clamp - 1)
-let conveyor_ua = 1e6*abs(@m.xconv.xm1.msky130_fd_pr__pfet_01v8[id])
+let conveyor_ua = 1e6*abs(i(vicv))
 let x_mv = 1000*v(x)
 if tail_margin_mv > 1e30
   echo "tail_margin_mv = nan"
@@ -92,7 +113,7 @@ foreach gate 0 0.3 0.4 0.5 0.6 0.7 0.9 $supply
   alter @iinject[acmag] = 0
   op
   set point_op = $curplot
-  let i_clamp = abs(@m.xconv.xm6.msky130_fd_pr__nfet_01v8_lvt[id])
+  let i_clamp = abs(i(vix))
   ac dec 20 1 100g
   set voltage_run = $curplot
   let v1 = v(xs)

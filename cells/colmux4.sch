@@ -38,18 +38,3 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=BL3}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=SEL3}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=X}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {devices/capa.sym} 0 350 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 320 0 0 {name=l17 lab=X}
-C {devices/lab_pin.sym} 0 380 0 0 {name=l18 lab=VSS}
-C {devices/capa.sym} 200 350 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 320 0 0 {name=l19 lab=SEL0}
-C {devices/lab_pin.sym} 200 380 0 0 {name=l20 lab=VSS}
-C {devices/capa.sym} 400 350 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 320 0 0 {name=l21 lab=SEL1}
-C {devices/lab_pin.sym} 400 380 0 0 {name=l22 lab=VSS}
-C {devices/capa.sym} 600 350 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 320 0 0 {name=l23 lab=SEL2}
-C {devices/lab_pin.sym} 600 380 0 0 {name=l24 lab=VSS}
-C {devices/capa.sym} 800 350 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 320 0 0 {name=l25 lab=SEL3}
-C {devices/lab_pin.sym} 800 380 0 0 {name=l26 lab=VSS}

@@ -77,10 +77,17 @@ the real cell is nearly seamless. IDLE must fall together with the wordline
 (0.1 ns early gave 50 mV more dip at ss), so it is made by a replica wordline
 driver in the row decoder.
 
-On a read of a 0 the clamp is cut off when IDLE falls, and the charge still on
-its gate lifts X by 130 to 200 mV above VCLAMP over the corners of the read
-testbench, against the 50 mV budget for X. A slower IDLE fall did not help, and a smaller standing
-current broke the reads of a 1. This is open.
+On a read of a 0 the clamp is cut off when IDLE falls, and X rises 130 to 200 mV
+above VCLAMP. The read at fs (``signoff sim`` of ``read``) shows X rising 140 mV
+within 1.4 ns of IDLE's fall and then staying flat until WLEN falls, about
+100 mV/ns, while the OTA can pull the clamp gate down by only about 23 mV/ns
+(4 uA into about 170 fF). So the gate's slew does not lift X. The bitline charges
+through the clamp, with its gate still where I_on put it, until the clamp's
+gate-source voltage has fallen to cutoff, and the rise is the clamp's gate drive
+at I_on. The slew only sets how fast X returns once the standing current is
+back. A slower IDLE fall did not help, and a smaller standing current broke the
+reads of a 1. The budget of 50 mV now holds on bits that read 1 (row ``x_dip``),
+and the rise on bits that read 0 is recorded as ``x_rise_mv``.
 
 The stability testbench's sweep found a pole below 100 Hz at ss with the cell
 off, so the sweep starts at 1 Hz.

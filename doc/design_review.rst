@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. Each finding below was shown with
-a failing case. A second review of the plan added cases S1 to S4. The last
+a failing case. A second review of the plan added cases S1 to S4, the review of
+the first landing L1 to L4, and the review of the plan for the drawn sense core
+V1 to V6. The last
 column names the test or run that covers each finding, or the pending item that
 stands for it while the covering part is not built.
 
@@ -147,3 +149,77 @@ stands for it while the covering part is not built.
        wordline rises, timed by a replica wordline in the row decoder. The
        offset run starts with the selected bitline at 0 V.
      - ``read`` (``x_dip_mv``, reads that change group), ``offset``.
+   * - L1
+     - No bitline carried more than 3 coded drains, so the phase-margin row
+       never saw the full bitline load, and a fully coded column ran untested.
+     - Serious
+     - ``psrr``, ``stability`` and ``wordline`` run on an array typed by
+       ``scripts/make_array.py`` from the all-ones image in ``tests/cases/``.
+       The 48 words that ``read`` does not read are all 0xF, because every
+       decoder fault still changes a word read, so each bitline of the read
+       carries 14 coded drains.
+     - ``psrr`` and ``stability`` at every corner, ``tests/test_image.py``.
+   * - L2
+     - ``benches/offset.sp`` included the standard cells by one machine's
+       path.
+     - Minor
+     - The include is gone. The kit's cells reach every testbench the same way.
+     - ``offset`` in the sign-off run.
+   * - L3
+     - On a read of a 0 the clamp is cut off, so X rises 130 to 200 mV above
+       VCLAMP, against a single 50 mV budget.
+     - Serious
+     - The budget holds X within 50 mV below VCLAMP on bits that read 1. X on
+       bits that read 0 is recorded.
+     - Row ``x_dip`` (``read.x_dip_mv``), ``read.x_rise_mv`` printed, and
+       ``doc/corners.rst`` at SAE_DLY = 7.
+   * - L4
+     - Sixteen continuous reads bring a ripple edge no nearer than 1.25 ns to
+       each read event, against the 0.5 ns of R6.
+     - Minor
+     - ``read`` keeps the best ripple delay. One supply edge of each polarity
+       is stepped in 0.5 ns through a read's window at fs and ss.
+     - The edge sweep in ``doc/corners.rst`` (``make corners``).
+   * - V1
+     - psrr and stability read devices by their schematic names, which an
+       extracted conveyor renumbers.
+     - Serious
+     - Benches probe the nets TAIL, GC and PG labelled in the conveyor's top
+       cell and currents through their own 0 V sources. The saturation
+       voltages come from kit devices of the same size that the bench holds at
+       the conveyor devices' own terminal voltages, which gave the device's
+       own figure to within 1e-15 V on the schematic.
+     - ``stability`` and ``psrr`` at every corner on the extracted conveyor.
+   * - V2
+     - A fault that patches only a drawn block's schematic changes nothing
+       that is simulated.
+     - Serious
+     - The conveyor mirror fault patches the schematic and the layout script
+       alike and rebuilds both.
+     - The ``[[fault]]`` entries of ``signoff/tatrom.toml``.
+   * - V3
+     - The standing current keeps about I_on in the clamp, so a read of a 1
+       barely moves the sense current and the settling row measures nothing.
+     - Serious
+     - The settling figure is taken on a read of a 0 from idle.
+     - Not built yet (``model_bench`` in ``signoff/pending``).
+   * - V4
+     - Benches share no results, so a logic bench cannot read the model
+       bench's parameters.
+     - Serious
+     - The logic bench makes its own parameters at tt in the same run.
+     - Not built yet (``logic_model_bench`` in ``signoff/pending``).
+   * - V5
+     - No crossing set the passives against the transistors, while the clamp
+       loop's margin rests on a res_high_po and MIM zero.
+     - Serious
+     - ``make corners`` runs ss with low and ff with high resistors and
+       capacitors.
+     - ``doc/corners.rst``.
+   * - V6
+     - Six refmirror units in one row cannot centre every output on the
+       diode.
+     - Minor
+     - Every unit is drawn as two halves, each output's halves symmetric about
+       the diode at the centre, with a dummy at each end.
+     - LVS of ``signoff/refmirror.toml`` and its row ``refmirror_ratio_error``.

@@ -132,20 +132,59 @@ def words_hex(words):
     return "".join(f"{w:X}\n" for w in words)
 
 
+def ones(word):
+    return bin(word).count("1")
+
+
 def build_image(order):
-    """Read words in rotation; every other word the first pattern that exposes the most faults."""
+    """Read words in rotation; every other word holds as many coded cells as the fault coverage allows."""
     words = [None] * WORDS
     for addr, pattern in zip(order, expected_patterns()):
         words[addr] = pattern
     free = [a for a in range(WORDS) if words[a] is None]
     for a in free:
-        words[a] = PATTERNS[(split(a)[0] + split(a)[1] + 1) % 4]
-    for _ in range(4):
+        words[a] = 0xF
+
+    # give up coded cells one word at a time until every decoder fault shows
+    missed = undetected_faults(words, order)
+    while missed:
+        best = None
         for a in free:
-            best = min(PATTERNS, key=lambda p: len(undetected_faults(
-                words[:a] + [p] + words[a + 1:], order)))
-            words[a] = best
+            for pattern in PATTERNS:
+                if pattern == words[a]:
+                    continue
+                trial = words[:a] + [pattern] + words[a + 1:]
+                score = (len(undetected_faults(trial, order)), ones(words[a]) - ones(pattern), a)
+                if best is None or score < best[0]:
+                    best = (score, a, pattern)
+        _, a, pattern = best
+        words[a] = pattern
+        missed = undetected_faults(words, order)
+
+    # then take back every coded cell that coverage does not need
+    for a in free:
+        for pattern in sorted(PATTERNS, key=ones, reverse=True):
+            if ones(pattern) <= ones(words[a]):
+                break
+            trial = words[:a] + [pattern] + words[a + 1:]
+            if not undetected_faults(trial, order):
+                words[a] = pattern
+                break
     return words
+
+
+def removable_codings(words, order):
+    """Unread words that could hold more coded cells without hiding a decoder fault."""
+    read = set(order)
+    found = []
+    for a in range(WORDS):
+        if a in read:
+            continue
+        for pattern in PATTERNS:
+            if ones(pattern) > ones(words[a]) and not undetected_faults(
+                    words[:a] + [pattern] + words[a + 1:], order):
+                found.append((a, pattern))
+    return found
 
 
 def main():

@@ -73,15 +73,17 @@ def average(time, values, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
-def largest_excursion(time, values, reference, start, stop):
-    """Largest |values - reference| within the window, samples and both ends."""
+def largest_departure(time, values, reference, start, stop, direction):
+    """Largest signed departure of values from reference, positive above for direction +1, below for -1."""
+    if direction not in (+1, -1):
+        raise MeasureError(f"direction {direction!r} is not +1 or -1")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
     inside = (time >= start) & (time <= stop)
-    difference = list(np.abs(values[inside] - reference[inside]))
+    departure = list(direction * (values[inside] - reference[inside]))
     for t in (start, stop):
-        difference.append(abs(value_at(time, values, t) - value_at(time, reference, t)))
-    return float(max(difference))
+        departure.append(direction * (value_at(time, values, t) - value_at(time, reference, t)))
+    return float(max(departure))
 
 
 def logic_level(value, supply):

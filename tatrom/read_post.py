@@ -8,7 +8,7 @@ from pathlib import Path
 
 from tatrom import timing
 from tatrom.image import BITS, ROOT, load_hex, load_order
-from tatrom.measure import (MeasureError, average, crossings, first_crossing, largest_excursion,
+from tatrom.measure import (MeasureError, average, crossings, first_crossing, largest_departure,
                             load_waves, logic_level, value_at, wave)
 from tatrom.stimulus import RIPPLE_DELAY_NS
 
@@ -63,6 +63,7 @@ def figures(time, waves, meta, words, order):
     access = []
     slack = []
     dips = []
+    rises = []
     lines = []
     previous = 0
     for i, addr in enumerate(order):
@@ -94,13 +95,20 @@ def figures(time, waves, meta, words, order):
         sense_at = first_crossing(time, sae, supply / 2, +1, start, start + timing.READ_NS * NS)
         if math.isnan(open_at) or math.isnan(sense_at):
             raise MeasureError(f"read {i}: IDLE fall or SAE rise not found")
-        dip = max(largest_excursion(time, x[b], vclamp, open_at, sense_at) for b in range(BITS))
-        dips.append(dip * 1e3)
+        # X below VCLAMP on bits that read 1, above it on bits that read 0
+        read_dips = [largest_departure(time, x[b], vclamp, open_at, sense_at, -1)
+                     for b in range(BITS) if (expected >> b) & 1]
+        read_rises = [largest_departure(time, x[b], vclamp, open_at, sense_at, +1)
+                      for b in range(BITS) if not (expected >> b) & 1]
+        dips += read_dips
+        rises += read_rises
+        dip = max(read_dips) * 1e3 if read_dips else math.nan
+        rise = max(read_rises) * 1e3 if read_rises else math.nan
         phases = timing.ripple_phases(RIPPLE_DELAY_NS, reads, sae_count)[i]
         near = ", ".join(f"{name} {phases[(name, +1)]:+.2f}/{phases[(name, -1)]:+.2f}"
                          for name in ("rise0", "lrst_fall", "sae_rise", "dout_edge"))
         lines.append(f"read {i:2d} address {addr:2d}: expected 0x{expected:X}, got 0x{got:X}, "
-                     f"{bad} bad bits, X dip {dip * 1e3:.1f} mV, ripple edges rising/falling ns from {near}")
+                     f"{bad} bad bits, X dip {dip:.1f} mV rise {rise:.1f} mV, ripple edges rising/falling ns from {near}")
         previous = expected
 
     window = (timing.read_start(0) * NS, timing.read_start(reads) * NS)
@@ -110,7 +118,8 @@ def figures(time, waves, meta, words, order):
         "access_ns": max(access) if access else math.nan,
         "idd_ma": idd,
         "q_slack_ns": min(slack),
-        "x_dip_mv": max(dips),
+        "x_dip_mv": max(dips) * 1e3 if dips else math.nan,
+        "x_rise_mv": max(rises) * 1e3 if rises else math.nan,
         "ripple_phase_worst_ns": timing.phase_coverage(RIPPLE_DELAY_NS, reads, sae_count),
     }
     return result, lines

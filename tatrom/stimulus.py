@@ -4,7 +4,7 @@ import argparse
 from pathlib import Path
 
 from tatrom import timing
-from tatrom.image import read_order
+from tatrom.image import load_order, read_order
 
 RIPPLE_DELAY_NS = 0.08
 
@@ -38,6 +38,7 @@ def stimulus(addresses):
     lines.append(f".param t_stop={timing.stop_time(reads):.3f}n ripple_delay={RIPPLE_DELAY_NS}n")
     lines.append(".csparam t_stop={t_stop}")
     lines.append(f".csparam reads={reads}")
+    lines.append(".param " + " ".join(f"read{i}_ns={timing.read_start(i):.3f}" for i in range(reads)))
     return "\n".join(lines) + "\n"
 
 
@@ -46,8 +47,11 @@ def main():
     parser.add_argument("output")
     parser.add_argument("--address", type=int, action="append",
                         help="read these addresses instead of the testbench's sixteen")
+    parser.add_argument("--order", help="read the addresses listed in this file")
     args = parser.parse_args()
-    addresses = args.address or read_order()
+    if args.address and args.order:
+        parser.error("--address and --order exclude each other")
+    addresses = args.address or (load_order(args.order) if args.order else read_order())
     if any(not 0 <= a < 64 for a in addresses):
         parser.error("addresses run from 0 to 63")
     Path(args.output).write_text(stimulus(addresses))

@@ -1,7 +1,10 @@
+import subprocess
+import sys
+
 import pytest
 
-from tatrom.image import (ImageError, PATTERNS, address_faults, cell_bit, coverage_problems, load_hex,
-                          read_order, undetected_faults, ROOT)
+from tatrom.image import (ImageError, PATTERNS, address_faults, build_image, cell_bit, coverage_problems, load_hex,
+                          read_order, removable_codings, undetected_faults, ROOT)
 
 
 @pytest.fixture
@@ -50,3 +53,46 @@ def test_garbled_word_fails(tmp_path):
     path.write_text("0\n" * 63 + "G\n")
     with pytest.raises(ImageError):
         load_hex(path)
+
+
+def test_committed_image_is_the_generated_one(words):
+    assert words == build_image(read_order())
+
+
+def test_unread_words_hold_every_coding_that_coverage_allows(words):
+    assert removable_codings(words, read_order()) == []
+
+
+def test_unread_words_are_coded_on_every_bitline(words):
+    read = set(read_order())
+    for col in range(16):
+        coded = sum(cell_bit(words, row, col) for row in range(16))
+        unread = sum(1 for row in range(16) if 4 * row + col % 4 not in read)
+        assert coded >= unread
+
+
+def test_a_zeroed_unread_word_is_found(words):
+    read = set(read_order())
+    spare = next(a for a in range(64) if a not in read and words[a] == 0xF)
+    zeroed = words[:spare] + [0x0] + words[spare + 1:]
+    assert (spare, 0xF) in removable_codings(zeroed, read_order())
+
+
+def run_array(*args):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "make_array.py"), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def test_full_load_image_codes_all_sixteen_drains(tmp_path):
+    output = tmp_path / "full.spice"
+    result = run_array("--load-only", ROOT / "tests" / "cases" / "image_all_ones.hex", output)
+    assert result.returncode == 0, result.stderr
+    drains = [line.split()[1] for line in output.read_text().splitlines() if line.startswith("Xc")]
+    for col in range(16):
+        assert sum(1 for d in drains if d.startswith(f"bl{col}_")) == 16
+
+
+def test_full_load_image_is_refused_as_a_read_image(tmp_path):
+    result = run_array(ROOT / "tests" / "cases" / "image_all_ones.hex", tmp_path / "full.spice")
+    assert result.returncode != 0
+    assert "pattern" in result.stderr

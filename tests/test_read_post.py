@@ -5,7 +5,7 @@ import pytest
 
 from tatrom import read_post, timing
 from tatrom.image import ROOT, load_hex
-from tatrom.measure import MeasureError, average, crossings, largest_excursion, load_waves
+from tatrom.measure import MeasureError, average, crossings, largest_departure, load_waves
 
 SUPPLY = 1.8
 NAMES = (["v(clk)"] + [f"v(dout{b})" for b in range(4)] + ["i(vsup)", "v(vclamp)"]
@@ -89,7 +89,24 @@ def test_known_answer(tmp_path, capsys):
     assert figures["access_ns"] == pytest.approx(13.4, abs=0.02)
     assert figures["idd_ma"] == pytest.approx(0.6, rel=1e-3)
     assert figures["x_dip_mv"] == pytest.approx(20.0, abs=0.5)
+    assert figures["x_rise_mv"] == pytest.approx(0.0, abs=0.5)
     assert figures["q_slack_ns"] == pytest.approx(2.5 - 0.5 - 0.06, abs=0.03)
+
+
+def test_x_is_judged_by_the_bit_read(tmp_path, capsys):
+    # read 0 holds 0x0 and read 1 holds 0xF: a rise on a 0 and a dip on a 1 each
+    # count once, and a dip on a 0 or a rise on a 1 counts in neither figure
+    time, waves = synthetic(dip_mv=0.0)
+    t = time * 1e9
+    first, second = timing.read_start(0), timing.read_start(1)
+    waves["v(xdut.x0)"] = 0.3 + 0.15 * pulse(t, first + 4.0, first + 4.5) / SUPPLY
+    waves["v(xdut.x1)"] = 0.3 - 0.08 * pulse(t, first + 4.0, first + 4.5) / SUPPLY
+    waves["v(xdut.x2)"] = 0.3 - 0.03 * pulse(t, second + 4.0, second + 4.5) / SUPPLY
+    waves["v(xdut.x3)"] = 0.3 + 0.12 * pulse(t, second + 4.0, second + 4.5) / SUPPLY
+    write(tmp_path, time, waves)
+    figures = run(tmp_path, capsys)[1]
+    assert figures["x_dip_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["x_rise_mv"] == pytest.approx(150.0, abs=0.5)
 
 
 def test_worst_access_in_both_orders(tmp_path, capsys):
@@ -156,15 +173,26 @@ def test_crossings_direction():
     assert falling[0] == pytest.approx(5 / 3, abs=1e-3)
 
 
-def test_average_and_excursion():
+def test_average():
     t = np.linspace(0, 2, 201)
     v = np.where(t < 1, 1.0, 3.0)
     assert average(t, v, 0, 2) == pytest.approx(2.0, abs=0.02)
     assert average(t, v, 0, 0.5) == pytest.approx(1.0)
-    ref = np.zeros_like(t)
-    assert largest_excursion(t, -v, ref, 0, 0.5) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         average(t, v, 1, 3)
+
+
+def test_departure_keeps_its_sign():
+    t = np.linspace(0, 2, 201)
+    ref = np.full_like(t, 0.3)
+    v = 0.3 - 0.04 * ((t > 0.5) & (t < 0.7)) + 0.1 * ((t > 1.2) & (t < 1.4))
+    assert largest_departure(t, v, ref, 0, 2, -1) == pytest.approx(0.04)
+    assert largest_departure(t, v, ref, 0, 2, +1) == pytest.approx(0.1)
+    assert largest_departure(t, v, ref, 0, 1, +1) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        largest_departure(t, v, ref, 0, 2, 0)
+    with pytest.raises(MeasureError):
+        largest_departure(t, v, ref, 1, 3, -1)
 
 
 def test_time_running_backwards_fails(tmp_path):
