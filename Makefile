@@ -54,7 +54,8 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	@echo "=== signoff at $$(date +%T)"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $$(nproc) $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "=== signoff run $$config at $$(date +%T)"; signoff run -j $$(nproc) $$config || exit 1; done
+	@echo "=== signoff done at $$(date +%T)"
 
 read: build
 	$(PYTHON) scripts/read_word.py --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))

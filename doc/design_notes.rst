@@ -117,3 +117,44 @@ for about 4 uA more average current on a bit 0.
 In the offset testbench the bracket check first passed silently, because in an
 ngspice control block ``>`` inside ``let`` is output redirection and left the
 compared vector undefined. The comparison now uses ``gt``.
+
+Drawn sense core
+----------------
+
+The four pass gates of colmux4 have their channel width along the bitlines, so
+each gate is only 0.73 um of diffusion across. They sit unfolded at a 1.2 um
+column pitch, and the cell is 4.8 um wide against about 2.8 um for four bitlines
+at the array's 0.69 um pitch. The array stays schematic, so the bitlines fan in
+to the mux. Sharing the X diffusion between pairs of gates would bring the
+width down once the array is drawn.
+
+The first refmirror had its rails full width and 0.2 um apart, which coupled
+4.5 fF between IN and OUT0 and between neighbouring outputs, about an eighth of
+a sense node's capacitance. The output rails now span only their own two halves
+and are nested 0.5 um apart, which leaves 0.95 to 1.7 fF between neighbouring
+outputs and 0.36 to 1.0 fF to IN. OUT0's rail is the longest, so it carries about
+6.9 fF of wiring against 3.7 fF on OUT3. The same drawing first broke Magic's
+li.5 at the tap contact and left a 0.045 um metal2 notch at a via. The local
+interconnect was widened at the contact ends, and the strap from the gate line
+moved onto a diode drain of the same net.
+
+In the latch each generated PMOS carries its own n-well 0.31 um beyond its
+diffusion, and a shared well that started higher left notches narrower than the
+well rules. The shared well now starts 0.31 um below the PMOS row, and the VDD
+tap ends were pulled in to keep 0.18 um from the well edge. The first extraction
+coupled 2.1 fF between SN and SN_B. A quiet LRST_B track now runs between their
+tracks, and the gate lines were narrowed in the channel, which brought it to
+1.8 fF out of 4.2 fF of wiring on SN.
+
+The latch's reset gate is of minimum size. With the 10 uA of net current that a
+sense node carries while LRST is high, SN sits 0.24 V off the inverter's trip
+voltage at tt and 0.47 to 0.65 V off at ss, pushed in the direction of the
+current. The offset testbench runs the read's own timing, so this is inside its
+figure. On a decision to 0, the clamp M17 draws 34 to 42 uA against the feedback
+pull-down while SAE is high, which is the 4 uA of average current on a bit 0
+noted above.
+
+The conveyor passed DRC and LVS as first drawn. Its copy error of Z against X
+at I_on, with Z at 0.85 V, is +4.1% at ff and -2.8% at sf on the extraction,
+within 0.04% of the schematic, so the drawing adds almost nothing. The error
+comes from the drain-voltage difference between the diode units and the outputs.
