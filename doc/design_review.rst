@@ -119,10 +119,11 @@ stands for it while the covering part is not built.
        no extracted netlist, so they can pass on schematics while the layout's
        sense-node and latch capacitance never reach them.
      - Serious
-     - The access and offset runs must use the extracted colmux4, conveyor,
-       refmirror and latch netlists, through each block's layout key, and fail
-       when one is missing. The blocks are not drawn yet.
-     - Not built yet (``extracted_sense_path`` in ``signoff/pending``).
+     - colmux4, conveyor, refmirror and latch are drawn, and each has its
+       layout key in ``signoff/tatrom.toml``, so every testbench simulates their
+       extractions and a missing layout fails the run.
+     - ``read`` and ``offset`` at their corners, and each block's own
+       configuration (DRC, LVS and one row on the block alone).
    * - S2
      - The read runs use Yosys's gate netlist, while the routed macro adds a
        clock tree and buffers on SAE and Q that eat the latch's 1.1 ns.

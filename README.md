@@ -39,16 +39,25 @@ decision depends on a current ratio and not on a precharged voltage.
 | `row_decoder` | SPICE | Two 2-to-4 static predecoders, 16 `wl_driver` units and a replica wordline that makes IDLE |
 | `wl_driver` | xschem | NAND3 of the predecoded lines and WLEN into three tapered inverters |
 | `rom_array` | SPICE typed from `data/image.hex` | 16 x 16 nfet_01v8 cells (0.42/0.45) and a reference column, with bitline and wordline R and C of a logic-rule cell pitch |
-| `colmux4` | xschem | Four nfet_01v8 pass gates, bit b on column 4b + ADDR[1:0] |
-| `conveyor` | xschem | PMOS-input 5-transistor OTA driving an nfet_01v8_lvt clamp, pfet_01v8_lvt mirror to the sense node, standing current while IDLE is high |
-| `refmirror` | xschem | NMOS diode of two units and four single-unit outputs, each sinking I_ref/2 |
-| `latch` | xschem | Auto-zeroed inverter that holds SN at its trip voltage while LRST is high, regenerating at SAE |
+| `colmux4` | xschem, drawn | Four nfet_01v8 pass gates, bit b on column 4b + ADDR[1:0] |
+| `conveyor` | xschem, drawn | PMOS-input 5-transistor OTA driving an nfet_01v8_lvt clamp, pfet_01v8_lvt mirror to the sense node, standing current while IDLE is high |
+| `refmirror` | xschem, drawn | NMOS diode of two units and four single-unit outputs, each sinking I_ref/2 |
+| `latch` | xschem, drawn | Auto-zeroed inverter that holds SN at its trip voltage while LRST is high, regenerating at SAE |
 | `bias` | xschem | PMOS diode for the 10 uA bias, MIM decoupling of VCLAMP and VBP |
 
 The leaf schematics were first typed out by short throwaway scripts, not drawn
-in the editor, and are kept and edited as xschem schematics from here on. The
-array, the sequencer's SPICE subcircuit and the read stimulus are written in the
-build by committed scripts.
+in the editor, and are kept and edited as xschem schematics from here on. Those
+of the four drawn blocks have since been redrawn with wires, supplies at top and
+bottom and signal from left to right, while `bias` and `wl_driver` still carry a
+pin label on every terminal. The array, the sequencer's SPICE subcircuit and the
+read stimulus are written in the build by committed scripts.
+
+colmux4, conveyor, refmirror and latch are drawn by one Magic Tcl script each in
+`layout/`, which places the kit's own devices with Magic's device generators
+and wires them at explicit coordinates. Every testbench of `signoff/tatrom.toml`
+simulates their extracted netlists (capacitance only), and each block has a
+configuration of its own in `signoff/` that runs DRC (KLayout deck and Magic),
+LVS (netgen), the extraction and one row on the block alone.
 
 A read starts at the rising clock edge that samples READ high while the
 sequencer is idle. With k = SAE_DLY (0 is taken as 1), LRST falls at the falling
@@ -97,19 +106,34 @@ Open rows and parts not built yet are listed, with their reasons, in
 
     make read ADDR=5          # reads one word at transistor level (CORNER=tt TEMP=27 by default)
     make test                 # builds everything from source, runs the tests and the sign-off
+    make layout               # draws the four blocks into build/layout/*.gds
+    make layout-png           # draws the layout pictures in doc/
+    make corners              # crossings, back-to-back reads and the supply edge sweep, into doc/corners.rst
+    make mismatch             # 200 offset samples at tt and ss, into doc/mismatch.rst
 
 `make read` reads the word at ADDR after a word that differs from it in every
 bit, and prints the word and its access time from the clock edge.
 
-`make test` netlists the xschem cells, types the array from the image,
-synthesises the sequencer with Yosys and writes its SPICE subcircuit, runs the
-Python tests and the Icarus testbench of the sequencer, and then runs
-`signoff run` on each configuration in `signoff/`.
+`make test` netlists the xschem cells, types the array from the image and the
+fully coded array of the load testbenches, synthesises the sequencer with Yosys
+and writes its SPICE subcircuit, draws the four layouts, runs the Python tests
+and the Icarus testbench of the sequencer, and then runs `signoff run` on each
+configuration in `signoff/`.
+
+`make corners` and `make mismatch` run outside the sign-off run, through
+`signoff sim`, and take about an hour each on a few cores. `make corners` runs
+the read, wordline, psrr, stability and offset testbenches at the crossings of
+the specification's ranges (`corners/crossings.toml`), back-to-back reads at
+SAE_DLY = 7 at fs and ss, and one 100 mV supply edge of each polarity stepped in
+0.5 ns through the window of a read of 0xF after 0x0 and of 0x0 after 0xF. Both
+write their records in `doc/`, failures included, and name the commands that
+made them.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, Python 3 with numpy
-and pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command
+The project needs ngspice, xschem, Yosys, Icarus Verilog, Magic, netgen,
+KLayout, Python 3 with numpy and pytest (and matplotlib for `make mismatch`),
+the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command
 that judges the benches against the locked limits in
 `signoff/tatrom.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that every failing item stands in
@@ -120,11 +144,13 @@ is signed off. SIGNOFF OPEN means that every failing item stands in
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells |
+| `layout/` | Magic Tcl scripts of the drawn blocks |
+| `corners/` | Crossing corners and sweep testbench rows for `make corners` |
 | `spice/` | Row decoder and top level |
 | `rtl/`, `tb/` | Sequencer and its Icarus testbench |
 | `benches/` | ngspice testbenches |
 | `data/` | ROM image and the read testbench's address order |
 | `tatrom/` | Python: image rules, stimulus and waveform measurements |
-| `scripts/` | Array and SPICE writers, synthesis, single-word read |
-| `signoff/` | Sign-off configuration, locked limits, pending list |
-| `doc/` | Design review table and design notes |
+| `scripts/` | Array and SPICE writers, synthesis, single-word read, sweeps, layout pictures |
+| `signoff/` | Sign-off configurations, locked limits, pending list |
+| `doc/` | Design review table, design notes, sweep records, layout pictures |
