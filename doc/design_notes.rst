@@ -158,3 +158,25 @@ The conveyor passed DRC and LVS as first drawn. Its copy error of Z against X
 at I_on, with Z at 0.85 V, is +4.1% at ff and -2.8% at sf on the extraction,
 within 0.04% of the schematic, so the drawing adds almost nothing. The error
 comes from the drain-voltage difference between the diode units and the outputs.
+
+Back-to-back reads at long sense delays
+---------------------------------------
+
+With the wordline launched at rise 0 for every delay, ``make corners`` read the
+sixteen words back to back at SAE_DLY = 7 on schematics with 4 bit errors at ss
+and X 261 to 267 mV below VCLAMP on reads of a 1 at fs and ss (``signoff sim``
+of the case ``back_to_back``). On a read of a 0 the clamp is cut off and the OTA
+slews its gate down for the whole read, 35 ns at k = 7 against 12 ns at k = 2,
+until the gate is near ground. WLEN fell 2.5 ns before the next rise 0, and the
+returning standing current then discharged X to 254 mV below VCLAMP, because the
+gate needed about 30 ns to climb back. The cell current of the next read of a 1
+drained the bitline instead of reaching Z. Restoring the gate in 2.5 ns would
+take about 54 uA of slew current in each of the five conveyors. The sequencer
+now raises WLEN at rise k-2 (rise 0 for k of 1 and 2), so the analog path sees
+the timing of k = 2 at every delay, and at the 25 MHz read cycle at least
+27.5 ns pass between a wordline's fall and the next one's rise. The same case
+on the extracted sense path then read without error, with X at most 30 mV below
+VCLAMP and 1.45 ns of latch slack at ss. ROW and CSEL still change at rise 0, so
+the new bitline is connected and held by the standing current before its
+wordline rises.
+

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. Each finding below was shown with
 a failing case. A second review of the plan added cases S1 to S4, the review of
 the first landing L1 to L4, and the review of the plan for the drawn sense core
-V1 to V6. The last
+V1 to V6. C1 was found by the sweeps of ``make corners``. The last
 column names the test or run that covers each finding, or the pending item that
 stands for it while the covering part is not built.
 
@@ -224,3 +224,14 @@ stands for it while the covering part is not built.
      - Every unit is drawn as two halves, each output's halves symmetric about
        the diode at the centre, with a dummy at each end.
      - LVS of ``signoff/refmirror.toml`` and its row ``refmirror_ratio_error``.
+   * - C1
+     - Reads back to back at SAE_DLY = 7 leave 2.5 ns between WLEN's fall and
+       the next rise 0. After a read of a 0 the clamp gate has slewed down for
+       35 ns, X falls 254 mV below VCLAMP when the standing current returns, and
+       4 bits read wrong at ss.
+     - Serious
+     - WLEN rises at rise k-2 (rise 0 for k of 1 and 2), so every delay runs the
+       analog path with the timing of k = 2.
+     - The Icarus run of the RTL and gates (``tests/test_sequencer.py``), and
+       the back-to-back case of ``doc/corners.rst``.
+

@@ -29,11 +29,19 @@ module sequencer (
     logic wordline_on, wordline_off;
     logic release_toggle, restore_toggle;
 
-    logic last;
-    logic start;
+    logic       last;
+    logic       start;
+    logic [2:0] next_delay;
+    logic       launch;
 
-    assign last  = busy && (count == delay);
-    assign start = READ && (!busy || last);
+    // The wordline rises two cycles ahead of SAE at every delay, so a long
+    // delay does not leave a cut-off clamp loop 35 ns to drift before the next
+    // read, with only 2.5 ns between WLEN's fall and the next rise 0.
+    assign last       = busy && (count == delay);
+    assign start      = READ && (!busy || last);
+    assign next_delay = (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
+    assign launch     = start ? (next_delay <= 3'd2)
+                              : (busy && !last && delay >= 3'd3 && count == delay - 3'd3);
 
     // rising edge
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -52,13 +60,15 @@ module sequencer (
             if (last)
                 restore_toggle <= ~restore_toggle;
 
-            if (start) begin
-                busy        <= 1'b1;
-                count       <= 3'd0;
-                delay       <= (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
-                row_q       <= ADDR[5:2];
-                column_q    <= 4'b0001 << ADDR[1:0];
+            if (launch)
                 wordline_on <= ~wordline_on;
+
+            if (start) begin
+                busy     <= 1'b1;
+                count    <= 3'd0;
+                delay    <= next_delay;
+                row_q    <= ADDR[5:2];
+                column_q <= 4'b0001 << ADDR[1:0];
             end else if (last) begin
                 busy <= 1'b0;
             end else if (busy) begin

@@ -31,7 +31,7 @@ def cases():
     for corner, title in CROSSINGS:
         found.append((f"crossing_{corner}", title, CROSSING_BENCHES,
                       ["--corner", corner, "--samples", "3"]))
-    found.append(("back_to_back", "Back-to-back reads at SAE_DLY = 7", ["read_crossing"],
+    found.append(("back_to_back", "Back-to-back reads at SAE_DLY = 7", ["read_back_to_back"],
                   ["--corner", "fs,ss", "--at", "sae_count=7"]))
     found.append(("edge_sweep", "One supply edge stepped through the read window", ["read_edge"],
                   ["--corner", "fs,ss", "--at", "edge_ns=" + ",".join(f"{t:g}" for t in EDGE_STEPS_NS),
@@ -51,6 +51,14 @@ def run_figures(folder):
                 figures[name] = value
         runs[(log.parent.parent.name, log.parent.name)] = figures
     return runs
+
+
+def netlist_line(log):
+    """The sign-off command's own closing line, which names the schematics that it simulated."""
+    for line in reversed(log.read_text().splitlines()):
+        if line.startswith("Not a sign-off."):
+            return "The command's summary: " + line.split(";")[0].removeprefix("Not a sign-off.").strip()
+    return "The run printed no summary line"
 
 
 def row_table(folder):
@@ -99,9 +107,10 @@ def record(results, netlists, path):
     lines += list_table(["Corner", "Process", "Supply", "Temperature", "Resistors", "Capacitors"],
                         corner_table(CONFIG))
     lines.append("")
-    for name, title, command, status, seconds, rows, runs in results:
+    for name, title, command, status, seconds, rows, runs, netlists_used in results:
         lines += [title, "-" * len(title), "",
-                  f"Run ``{' '.join(command)}``, {seconds / 60:.1f} minutes, exit status {status}.", ""]
+                  f"Run ``{' '.join(command)}``, {seconds / 60:.1f} minutes, exit status {status}. "
+                  f"{netlists_used}.", ""]
         if rows is None:
             lines += ["The run left no table of rows.", ""]
         else:
@@ -128,8 +137,8 @@ def main():
     parser.add_argument("--out", default="build/corners")
     parser.add_argument("--record", default="doc/corners.rst")
     parser.add_argument("--only", help="cases to run, with commas between them")
-    parser.add_argument("--extracted", action="store_true",
-                        help="simulate the drawn blocks' extractions instead of their schematics")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the drawn blocks' schematics instead of their extractions")
     args = parser.parse_args()
 
     chosen = cases()
@@ -138,7 +147,8 @@ def main():
         chosen = [c for c in chosen if c[0] in wanted]
         if len(chosen) != len(wanted):
             raise SystemExit(f"unknown case among {wanted}")
-    netlists = "drawn blocks' extractions" if args.extracted else "schematics of every block (--schematic)"
+    netlists = ("schematics of every block (--schematic)" if args.schematic
+                else "extracted netlists of the drawn blocks and the schematics of the others")
 
     (ROOT / args.out).mkdir(parents=True, exist_ok=True)
     results = []
@@ -146,7 +156,7 @@ def main():
     for number_of, (name, title, benches, options) in enumerate(chosen, 1):
         folder = ROOT / args.out / name
         command = (["signoff", "sim", CONFIG, *benches, *options, "-j", str(args.jobs),
-                    "--out", f"{args.out}/{name}"] + ([] if args.extracted else ["--schematic"]))
+                    "--out", f"{args.out}/{name}"] + (["--schematic"] if args.schematic else []))
         print(f"make corners: case {number_of} of {len(chosen)}, {name}: {' '.join(command)}", flush=True)
         start = time.time()
         with open(ROOT / args.out / f"{name}.log", "w") as log:
@@ -154,7 +164,8 @@ def main():
         seconds = time.time() - start
         worst = max(worst, status)
         print(f"make corners: {name} ended with status {status} after {seconds / 60:.1f} minutes", flush=True)
-        results.append((name, title, command, status, seconds, row_table(folder), run_figures(folder)))
+        results.append((name, title, command, status, seconds, row_table(folder), run_figures(folder),
+                        netlist_line(ROOT / args.out / f"{name}.log")))
 
     record(results, netlists, ROOT / args.record)
     return worst

@@ -91,7 +91,8 @@ def figures(time, waves, meta, words, order):
             valid = q_valid_time(time, q[b], want, supply, events["sae_rise"] * NS - 2 * NS, dout_edge)
             slack.append((dout_edge - valid) / NS if not math.isnan(valid) else -math.inf)
         errors += bad
-        open_at = first_crossing(time, idle, supply / 2, -1, start, start + 6 * NS)
+        launch = timing.wordline_launch(i, sae_count) * NS
+        open_at = first_crossing(time, idle, supply / 2, -1, launch, launch + 6 * NS)
         sense_at = first_crossing(time, sae, supply / 2, +1, start, start + timing.READ_NS * NS)
         if math.isnan(open_at) or math.isnan(sense_at):
             raise MeasureError(f"read {i}: IDLE fall or SAE rise not found")

@@ -37,6 +37,12 @@ def read_events(i, sae_count):
             "dout_edge": fall(n + k)}
 
 
+def wordline_launch(i, sae_count):
+    """Rising edge of read i at which WLEN rises, two cycles ahead of SAE, in ns."""
+    k = effective_k(sae_count)
+    return rise(FIRST_READ_CLOCK + READ_CLOCKS * i + max(0, k - 2))
+
+
 def stop_time(reads):
     return read_start(reads) + CLOCK_NS + 1.0
 

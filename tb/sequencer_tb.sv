@@ -101,9 +101,10 @@ module sequencer_tb;
 
     task automatic expect_read(input int start, input logic [5:0] address, input logic [2:0] delay);
         int k = (delay == 0) ? 1 : delay;
+        int launch = (k > 2) ? k - 2 : 0;
         reads_expected++;
         for (int h = start; h < HALVES; h++) begin
-            expected_wlen[h] = (h < start + 2 * k + 1);
+            expected_wlen[h] = (h >= start + 2 * launch && h < start + 2 * k + 1);
             expected_lrst[h] = !(h >= start + 2 * k - 1 && h < start + 2 * k + 2);
             expected_sae[h]  = (h >= start + 2 * k && h < start + 2 * k + 2);
             expected_row[h]  = address[5:2];

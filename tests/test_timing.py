@@ -42,3 +42,15 @@ def test_ripple_edges_of_both_polarities_within_half_ns_of_every_event():
 
 def test_phase_coverage_sees_a_badly_placed_ripple():
     assert timing.phase_coverage(RIPPLE_DELAY_NS + 10.0, 16) > timing.phase_coverage(RIPPLE_DELAY_NS, 16)
+
+
+def test_wordline_rises_two_cycles_ahead_of_sense_enable():
+    for k in range(0, 8):
+        launch = timing.wordline_launch(0, k)
+        sae = timing.read_events(0, k)["sae_rise"]
+        start = timing.read_events(0, k)["rise0"]
+        if k <= 2:
+            assert launch == pytest.approx(start)
+        else:
+            assert sae - launch == pytest.approx(2 * timing.CLOCK_NS)
+    assert timing.wordline_launch(1, 7) - timing.wordline_launch(0, 7) == pytest.approx(timing.READ_NS)

@@ -60,9 +60,12 @@ configuration of its own in `signoff/` that runs DRC (KLayout deck and Magic),
 LVS (netgen), the extraction and one row on the block alone.
 
 A read starts at the rising clock edge that samples READ high while the
-sequencer is idle. With k = SAE_DLY (0 is taken as 1), LRST falls at the falling
-edge k-1, SAE rises at rising edge k, and DOUT registers Q at the falling edge
-k, so a read takes k + 1 clock cycles.
+sequencer is idle. With k = SAE_DLY (0 is taken as 1), ADDR is registered and
+ROW and CSEL change at rising edge 0, WLEN rises at rising edge k-2 (edge 0 for
+k of 1 and 2), LRST falls at the falling edge k-1, SAE rises at rising edge k,
+and DOUT registers Q and WLEN falls at the falling edge k, so a read takes k + 1
+clock cycles. Raising the wordline two cycles ahead of SAE gives the sense path
+the same timing at every delay.
 
 ## Results
 
