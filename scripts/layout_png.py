@@ -9,10 +9,11 @@ LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130
 WIDTH = 640
 HEIGHT = 480
 
-# drawing layers only: implants, wells' marker layers and pins hide the devices
-SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
-         (66, 44), (67, 44), (68, 44), (69, 44), (75, 20), (36, 0), (89, 44),
-         (67, 5), (68, 5), (69, 5), (70, 5), (64, 5)}
+# well, diffusion, tap, poly, local interconnect, metal1 to metal3, their contacts,
+# MIM top plate and the labels; implants and markers would hide the devices
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
+         (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (89, 44),
+         (64, 5), (66, 5), (67, 5), (68, 5), (69, 5), (70, 5)}
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")

@@ -105,6 +105,23 @@ budget.
 Open rows and parts not built yet are listed, with their reasons, in
 `signoff/pending`.
 
+## Layout
+
+| Block | Area | Placement and matching | Row on the block alone | Worst figure |
+|---|---|---|---|---|
+| `colmux4` | 43.8 um2 | Four unfolded W = 4 gates at a 1.2 um pitch, SEL and X on metal2 rails | Drop at 60 uA, at most 30 mV | 22.4 mV (fs) |
+| `conveyor` | 626.4 um2 | Input pair as halves ABBA, mirror as dummy, M7, M9, M10, M8, dummy in one well, clamp of four fingers beside the mirror, poly resistor and MIM beside the OTA | Copy error of Z against X at I_on, within 5% | +4.07% (ff) |
+| `refmirror` | 370.9 um2 | d A B C D M M M M D C B A d, every finger W = 2, each output's halves symmetric about the diode | Worst output against I_IN/2, within 5% | -0.33% (ss) |
+| `latch` | 63.0 um2 | PMOS and NMOS rows with shared diffusion, reset gate and input inverter either side of SN | SAE at 50% to Q at full swing, at most 1.0 ns | 0.48 ns (ss) |
+
+The figures are from `signoff run` of each block's configuration on its
+extracted netlist. The pictures, drawn by `scripts/layout_png.py` from the
+built GDS (`make layout-png`), show diffusion, poly, local interconnect and the
+metals:
+
+![colmux4](doc/layout_colmux4.png) ![conveyor](doc/layout_conveyor.png)
+![refmirror](doc/layout_refmirror.png) ![latch](doc/layout_latch.png)
+
 ## Use
 
     make read ADDR=5          # reads one word at transistor level (CORNER=tt TEMP=27 by default)
