@@ -40,16 +40,19 @@ def cases():
 
 
 def run_figures(folder):
-    """Each run's printed figures, by bench and run folder, from its own log."""
+    """Each run's printed figures, by bench and run folder, from its own logs."""
     runs = {}
-    for log in sorted((folder / "spec").glob("*/*/run.log")):
+    for run in sorted(p.parent for p in (folder / "spec").glob("*/*/run.log")):
         figures = {}
-        for name, value in FIGURE_LINE.findall(log.read_text()):
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                figures[name] = value
-        runs[(log.parent.parent.name, log.parent.name)] = figures
+        for log in (run / "run.log", run / "post.log"):
+            if not log.exists():
+                continue
+            for name, value in FIGURE_LINE.findall(log.read_text()):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    figures[name] = value
+        runs[(run.parent.name, run.name)] = figures
     return runs
 
 
@@ -103,14 +106,16 @@ def record(results, netlists, path):
              f"Every case was simulated by ``signoff sim`` on the {netlists}. The crossing corners are "
              "those of the configuration below, with the ripple's centre moved so that it stays inside "
              "the supply range. A row's status is the sign-off command's own, against the limit "
-             "written beside it. Failures stay in this record.", ""]
+             "written beside it. The command calls a row met on the schematic whenever any block of "
+             "the run is simulated from its schematic, as bias, the wordline driver, the decoder, the "
+             "array and the sequencer always are. Each case's summary names the blocks that it took "
+             "from schematics, and a drawn block missing from that list was simulated from its "
+             "extraction. Failures stay in this record.", ""]
     lines += list_table(["Corner", "Process", "Supply", "Temperature", "Resistors", "Capacitors"],
                         corner_table(CONFIG))
     lines.append("")
-    for name, title, command, status, seconds, rows, runs, netlists_used in results:
-        lines += [title, "-" * len(title), "",
-                  f"Run ``{' '.join(command)}``, {seconds / 60:.1f} minutes, exit status {status}. "
-                  f"{netlists_used}.", ""]
+    for title, command, rows, runs, netlists_used in results:
+        lines += [title, "-" * len(title), "", f"Run ``{' '.join(command)}``. {netlists_used}.", ""]
         if rows is None:
             lines += ["The run left no table of rows.", ""]
         else:
@@ -120,15 +125,21 @@ def record(results, netlists, path):
         if not runs:
             lines += ["No run printed a figure.", ""]
             continue
-        names = []
-        for figures in runs.values():
-            names += [n for n in figures if n not in names]
-        table = [[f"{bench} {point}"] + [number(figures.get(n, "")) for n in names]
-                 for (bench, point), figures in runs.items()]
-        lines += ["Figures printed by each run:", ""]
-        lines += list_table(["Run"] + names, table)
-        lines.append("")
+        for bench in sorted({bench for bench, _ in runs}):
+            mine = {point: figures for (name, point), figures in runs.items() if name == bench}
+            names = []
+            for figures in mine.values():
+                names += [n for n in figures if n not in names]
+            lines += [f"Figures printed by each run of ``{bench}``:", ""]
+            lines += list_table(["Run"] + names, [[point] + [number(figures.get(n, "")) for n in names]
+                                                 for point, figures in mine.items()])
+            lines.append("")
     path.write_text("\n".join(lines))
+
+
+def command_of(name, benches, options, jobs, out, schematic):
+    return (["signoff", "sim", CONFIG, *benches, *options, "-j", str(jobs), "--out", f"{out}/{name}"]
+            + (["--schematic"] if schematic else []))
 
 
 def main():
@@ -139,6 +150,8 @@ def main():
     parser.add_argument("--only", help="cases to run, with commas between them")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the drawn blocks' schematics instead of their extractions")
+    parser.add_argument("--record-only", action="store_true",
+                        help="write the record from the runs already in the output folder")
     args = parser.parse_args()
 
     chosen = cases()
@@ -151,22 +164,27 @@ def main():
                 else "extracted netlists of the drawn blocks and the schematics of the others")
 
     (ROOT / args.out).mkdir(parents=True, exist_ok=True)
-    results = []
     worst = 0
     for number_of, (name, title, benches, options) in enumerate(chosen, 1):
-        folder = ROOT / args.out / name
-        command = (["signoff", "sim", CONFIG, *benches, *options, "-j", str(args.jobs),
-                    "--out", f"{args.out}/{name}"] + (["--schematic"] if args.schematic else []))
+        if args.record_only:
+            break
+        command = command_of(name, benches, options, args.jobs, args.out, args.schematic)
         print(f"make corners: case {number_of} of {len(chosen)}, {name}: {' '.join(command)}", flush=True)
         start = time.time()
         with open(ROOT / args.out / f"{name}.log", "w") as log:
             status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-        seconds = time.time() - start
         worst = max(worst, status)
-        print(f"make corners: {name} ended with status {status} after {seconds / 60:.1f} minutes", flush=True)
-        results.append((name, title, command, status, seconds, row_table(folder), run_figures(folder),
-                        netlist_line(ROOT / args.out / f"{name}.log")))
+        print(f"make corners: {name} ended with status {status} after {(time.time() - start) / 60:.1f} minutes",
+              flush=True)
 
+    results = []
+    for name, title, benches, options in chosen:
+        log = ROOT / args.out / f"{name}.log"
+        if not log.exists():
+            raise SystemExit(f"{name}: no run in {args.out}; run the case first")
+        results.append((title, command_of(name, benches, options, args.jobs, args.out, args.schematic),
+                        row_table(ROOT / args.out / name), run_figures(ROOT / args.out / name),
+                        netlist_line(log)))
     record(results, netlists, ROOT / args.record)
     return worst
 
