@@ -69,38 +69,61 @@ the same timing at every delay.
 
 ## Results
 
-Figures are from the schematic netlists with junction areas and estimated wire
-loads, simulated in ngspice by the sign-off command's benches. Nothing is drawn
-or extracted yet.
+Every figure below is from the `signoff run` of `make test` in the clean-clone CI
+run of commit 69eb94d (855 s on 8 cores, SIGNOFF OPEN), at the locked corners.
+The commits after it changed this text and moved the wordline testbench, which
+no sign-off row uses, into the configuration of `make corners`.
+In the read, offset, psrr and stability testbenches colmux4, conveyor,
+refmirror and latch are simulated from their extracted layouts (capacitance),
+while bias, the wordline driver, the row decoder, the array and the sequencer's
+kit cells are schematics with junction areas and estimated wire loads. The
+sign-off command words such a row "met on the schematic" because some blocks of
+the run are schematics.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.12 ns | ss | met |
-| Sixteen words read under ripple | 0 bit errors | 0 | every corner | met |
-| Sixteen words read on a clean supply | 0 bit errors | 0 | tt | met |
-| Supply current in continuous reads | at most 1.2 mA | 0.52 mA | tt | met |
-| Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 31.1 dB | ff | met |
-| Clamp phase margin at I_on, full bitline | at least 55 deg | 106 deg | ff | met |
-| Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.078 | ss | met |
-| Model settling against transistors | within 15% | | | model not built |
-| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | met |
-| Sequencer bench around the model, flow timing and routing | | | | not built |
-| Rejection, stretch | at least 26 dB | 31.1 dB | ff | met |
-| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.12 ns | ss | unmet (7.87 ns at tt) |
-| Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | met |
-| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.51 ns | ss | met |
-| OTA tail headroom above VDSAT (own row) | at least 40 mV | 104 mV | sf | met |
-| Clamp gate below the OTA ceiling (own row) | at least 40 mV | 121 mV | fs | met |
-| Clamp VDS above VDSAT (own row) | at least 100 mV | 203 mV | sf | met |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.10 ns | ss | extracted sense path | met |
+| Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path | met |
+| Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path | met |
+| Supply current in continuous reads | at most 1.2 mA | 0.537 mA | tt | extracted sense path | met |
+| Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 33.3 dB | ff | extracted sense path, 16 drains on the bitline | met |
+| Clamp phase margin at I_on, full bitline | at least 55 deg | 104.6 deg | ff | extracted sense path, 16 drains on the bitline | met |
+| Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.093 | ss | extracted sense path | met |
+| Model settling against transistors | within 15% | | | | model not built |
+| Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL | met |
+| Sequencer bench around the model, flow timing and routing | | | | | not built |
+| Rejection, stretch | at least 26 dB | 33.3 dB | ff | extracted sense path | met |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.10 ns | ss | extracted sense path | unmet (7.86 ns at tt) |
+| Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path | met |
+| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.46 ns | ss | extracted sense path | met |
+| X below VCLAMP on bits that read 1 (own row) | at most 50 mV | 33.6 mV | fs | extracted sense path | met |
+| OTA tail headroom above VDSAT (own row) | at least 40 mV | 105 mV | sf | extracted conveyor | met |
+| Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
+| Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
 
-Every figure is from the `signoff run` of `make test` in a fresh clone of this
-circuit, at the locked corners. The read testbench centres the ripple on 1.67,
-1.8 and 1.93 V, while the psrr and stability testbenches hold the supply at the
-corner's own limit (1.62 V at ss, sf and fs, 1.98 V at ff), where the headroom
-budgets are set. On reads of a 1 the bitline
-stays within 35 mV of VCLAMP, but on reads of a 0 it rises 130 to 200 mV above
-it, because the clamp cuts off with charge on its gate, against the 50 mV
-budget.
+The read testbench centres the ripple on 1.67, 1.8 and 1.93 V, while the psrr
+and stability testbenches hold the supply at the corner's own limit (1.62 V at
+ss, sf and fs, 1.98 V at ff), where the headroom budgets are set, on a bitline
+with all sixteen drains coded. The headroom rows take each device's saturation
+voltage from a kit device of the same size that the testbench holds at the
+conveyor device's own terminal voltages, because the extraction renumbers the
+conveyor's devices. On bits that read 0 the clamp is cut off and X rises 142 to
+214 mV above VCLAMP (`x_rise_mv`, recorded only).
+
+The planted faults of the same run were each caught: the conveyor mirror in
+standard-threshold PMOS (schematic and layout alike) by the clamp headroom row,
+-208 mV at sf; a row register left out of reset by the reset test, with 15
+unknown outputs; and a refmirror output half wired to the diode in the layout by
+LVS.
+
+Outside the sign-off run, `make corners` (`doc/corners.rst`) met every row at
+the seven crossings, read back to back at SAE_DLY = 7 without error, and read
+without error with one supply edge at each 0.5 ns step of the read window. The
+thinnest margin of these runs is X on the read of 0xF at fs with the supply
+falling 100 mV 0.5 ns after rise 0: 49.5 mV against the 50 mV budget. `make
+mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of 0.074 at tt and 0.089
+at ss over 200 samples. Both ran on commit 2110cc9, whose circuits and
+testbenches are those of the CI run above.
 
 Open rows and parts not built yet are listed, with their reasons, in
 `signoff/pending`.
