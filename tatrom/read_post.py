@@ -55,7 +55,6 @@ def figures(time, waves, meta, words, order):
     q = [wave(waves, f"v(xdut.q{b})") for b in range(BITS)]
     x = [wave(waves, f"v(xdut.x{b})") for b in range(BITS)]
     sae = wave(waves, "v(xdut.sae)")
-    idle = wave(waves, "v(xdut.idle)")
     vclamp = wave(waves, "v(vclamp)")
     current = -wave(waves, "i(vsup)")
 
@@ -91,11 +90,15 @@ def figures(time, waves, meta, words, order):
             valid = q_valid_time(time, q[b], want, supply, events["sae_rise"] * NS - 2 * NS, dout_edge)
             slack.append((dout_edge - valid) / NS if not math.isnan(valid) else -math.inf)
         errors += bad
+        # X is judged from the selected wordline's rise at its driver, the earliest
+        # point of the row, so cells near the driver count while the standing current
+        # is still on
         launch = timing.wordline_launch(i, sae_count) * NS
-        open_at = first_crossing(time, idle, supply / 2, -1, launch, launch + 6 * NS)
+        wordline = wave(waves, f"v(xdut.wl{addr // 4})")
+        open_at = first_crossing(time, wordline, supply / 2, +1, launch, launch + 6 * NS)
         sense_at = first_crossing(time, sae, supply / 2, +1, start, start + timing.READ_NS * NS)
         if math.isnan(open_at) or math.isnan(sense_at):
-            raise MeasureError(f"read {i}: IDLE fall or SAE rise not found")
+            raise MeasureError(f"read {i}: wordline rise or SAE rise not found")
         # X below VCLAMP on bits that read 1, above it on bits that read 0
         read_dips = [largest_departure(time, x[b], vclamp, open_at, sense_at, -1)
                      for b in range(BITS) if (expected >> b) & 1]

@@ -10,7 +10,7 @@ from tatrom.measure import MeasureError, average, crossings, largest_departure, 
 SUPPLY = 1.8
 NAMES = (["v(clk)"] + [f"v(dout{b})" for b in range(4)] + ["i(vsup)", "v(vclamp)"]
          + [f"v(xdut.q{b})" for b in range(4)] + ["v(xdut.sae)", "v(xdut.idle)"]
-         + [f"v(xdut.x{b})" for b in range(4)])
+         + [f"v(xdut.x{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(16)])
 
 
 def ramp(time, at, width=0.2, low=0.0, high=SUPPLY):
@@ -56,6 +56,12 @@ def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_
         idle -= pulse(time, e["rise0"] + 1.5, e["rise0"] + 13.0)
     waves["v(xdut.sae)"] = sae
     waves["v(xdut.idle)"] = idle
+    for r in range(16):
+        waves[f"v(xdut.wl{r})"] = np.zeros_like(time)
+    words, order = words_and_order()
+    for i, address in enumerate(order):
+        e = timing.read_events(i, 2)
+        waves[f"v(xdut.wl{address // 4})"] += pulse(time, e["rise0"] + 1.0, e["dout_edge"])
     return time * 1e-9, waves
 
 
@@ -107,6 +113,26 @@ def test_x_is_judged_by_the_bit_read(tmp_path, capsys):
     figures = run(tmp_path, capsys)[1]
     assert figures["x_dip_mv"] == pytest.approx(30.0, abs=0.5)
     assert figures["x_rise_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_a_dip_before_idle_falls_counts_once_the_wordline_is_up(tmp_path, capsys):
+    # the wordline's driver end rises 1.0 ns after rise 0 and IDLE falls at 1.5 ns:
+    # a dip at 1.2 ns counts, one at 0.5 ns, before the wordline, does not
+    time, waves = synthetic(dip_mv=0.0)
+    t = time * 1e9
+    second = timing.read_start(1)
+    waves["v(xdut.x1)"] = 0.3 - 0.045 * pulse(t, second + 1.15, second + 1.4) / SUPPLY
+    waves["v(xdut.x2)"] = 0.3 - 0.08 * pulse(t, second + 0.3, second + 0.6) / SUPPLY
+    write(tmp_path, time, waves)
+    assert run(tmp_path, capsys)[1]["x_dip_mv"] == pytest.approx(45.0, abs=0.5)
+
+
+def test_a_read_without_its_wordline_fails(tmp_path, capsys):
+    time, waves = synthetic()
+    words, order = words_and_order()
+    waves[f"v(xdut.wl{order[1] // 4})"] = np.zeros_like(time)
+    write(tmp_path, time, waves)
+    assert run(tmp_path, capsys)[0] != 0
 
 
 def test_worst_access_in_both_orders(tmp_path, capsys):
