@@ -129,7 +129,7 @@ to the mux. Sharing the X diffusion between pairs of gates would bring the
 width down once the array is drawn.
 
 The first refmirror had its rails full width and 0.2 um apart, which coupled
-4.5 fF between IN and OUT0 and between neighbouring outputs, about an eighth of
+(in its ``signoff extract`` netlist) 4.5 fF between IN and OUT0 and between neighbouring outputs, about an eighth of
 a sense node's capacitance. The output rails now span only their own two halves
 and are nested 0.5 um apart, which leaves 0.95 to 1.7 fF between neighbouring
 outputs and 0.36 to 1.0 fF to IN. OUT0's rail is the longest, so it carries about
@@ -146,8 +146,9 @@ coupled 2.1 fF between SN and SN_B. A quiet LRST_B track now runs between their
 tracks, and the gate lines were narrowed in the channel, which brought it to
 1.8 fF out of 4.2 fF of wiring on SN.
 
-The latch's reset gate is of minimum size. With the 10 uA of net current that a
-sense node carries while LRST is high, SN sits 0.24 V off the inverter's trip
+The latch's reset gate is of minimum size. In the latch's own testbench
+(``benches/latch_delay.sp``), with the 10 uA of net current that a sense node
+carries while LRST is high, SN sits 0.24 V off the inverter's trip
 voltage at tt and 0.47 to 0.65 V off at ss, pushed in the direction of the
 current. The offset testbench runs the read's own timing, so this is inside its
 figure. On a decision to 0, the clamp M17 draws 34 to 42 uA against the feedback
@@ -155,8 +156,9 @@ pull-down while SAE is high, which is the 4 uA of average current on a bit 0
 noted above.
 
 The conveyor passed DRC and LVS as first drawn. Its copy error of Z against X
-at I_on, with Z at 0.85 V, is +4.1% at ff and -2.8% at sf on the extraction,
-within 0.04% of the schematic, so the drawing adds almost nothing. The error
+at I_on, with Z at 0.85 V, is +4.1% at ff and -2.8% at sf on the extraction
+(``signoff run`` of ``signoff/conveyor.toml``), within 0.04% of the schematic
+(``signoff sim`` of the same testbench with ``--schematic``), so the drawing adds almost nothing. The error
 comes from the drain-voltage difference between the diode units and the outputs.
 
 Back-to-back reads at long sense delays
@@ -179,4 +181,34 @@ on the extracted sense path then read without error, with X at most 30 mV below
 VCLAMP and 1.45 ns of latch slack at ss. ROW and CSEL still change at rise 0, so
 the new bitline is connected and held by the standing current before its
 wordline rises.
+
+Headroom rows on a drawn conveyor
+---------------------------------
+
+Once the conveyor is drawn, its devices are renumbered in the extraction, so the
+stability testbench holds kit devices of the tail, the input on XS and the
+clamp at the conveyor devices' own terminal voltages and reads their saturation
+voltage. In a ``signoff sim`` run of the testbench at sf with both read on the
+schematic, the replicas gave the devices' own figures to within 1e-15 V.
+
+Two ways of finding the saturation voltage from node voltages and the
+testbench's own currents alone were tried, each in ``signoff sim`` of a copy of
+the testbench on schematics at the five locked corners, against the devices'
+own figures. A diode-connected replica fed a constant current per square gives
+a threshold and so an overdrive, but no current density is both as strict as
+the model and within the rows: at 10 nA per square the tail margin at sf falls
+from 104 to 12 mV, and at 30 nA per square the ceiling margin at fs rises from
+121 to 173 mV. A sweep of the replica's drain for the knee where its current
+falls a set fraction below the extrapolated saturation line finds nothing
+consistent, because the long tail bends well into saturation and the short lvt
+clamp has no straight saturation region (at 5% the tail's edge came out 180 mV
+at ff against a saturation voltage of 147 mV, and the clamp gave no edge). The
+replicas' saturation voltage is therefore kept.
+
+X on reads of a 1 is judged from the selected wordline's 50% rise at its
+driver, its earliest point, to SAE. Until 8508c55 the window opened only at
+IDLE's fall, when the replica wordline's far end rises, which left out cells
+near the driver while the standing current is still on. The read at the five
+locked corners gave the same figures with both windows (``signoff sim`` of
+``read``, worst 33.6 mV at fs).
 

@@ -189,7 +189,8 @@ stands for it while the covering part is not built.
        cell and currents through their own 0 V sources. The saturation
        voltages come from kit devices of the same size that the bench holds at
        the conveyor devices' own terminal voltages, which gave the device's
-       own figure to within 1e-15 V on the schematic.
+       own figure to within 1e-15 V in a ``signoff sim`` run of
+       ``stability`` at sf on the schematic.
      - ``stability`` and ``psrr`` at every corner on the extracted conveyor.
    * - V2
      - A fault that patches only a drawn block's schematic changes nothing
@@ -228,7 +229,7 @@ stands for it while the covering part is not built.
      - Reads back to back at SAE_DLY = 7 leave 2.5 ns between WLEN's fall and
        the next rise 0. After a read of a 0 the clamp gate has slewed down for
        35 ns, X falls 254 mV below VCLAMP when the standing current returns, and
-       4 bits read wrong at ss.
+       4 bits read wrong at ss (the first ``make corners`` run, on schematics).
      - Serious
      - WLEN rises at rise k-2 (rise 0 for k of 1 and 2), so every delay runs the
        analog path with the timing of k = 2.

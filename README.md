@@ -71,8 +71,11 @@ the same timing at every delay.
 
 Every figure below is from the `signoff run` of `make test` in the clean-clone CI
 run of commit 69eb94d (855 s on 8 cores, SIGNOFF OPEN), at the locked corners.
-The commits after it changed this text and moved the wordline testbench, which
-no sign-off row uses, into the configuration of `make corners`.
+The commits after it changed this text, moved the wordline testbench, which no
+sign-off row uses, into the configuration of `make corners`, and opened the
+window of the X row at the selected wordline's rise instead of IDLE's fall. The
+clean-clone run of 274548c gave the same figures, and a `signoff sim` of `read`
+at the five corners gave the same X figures with the new window.
 In the read, offset, psrr and stability testbenches colmux4, conveyor,
 refmirror and latch are simulated from their extracted layouts (capacitance),
 while bias, the wordline driver, the row decoder, the array and the sequencer's
@@ -96,7 +99,7 @@ the run are schematics.
 | Access with sense enable at 5 ns, stretch | at most 8 ns | 8.10 ns | ss | extracted sense path | unmet (7.86 ns at tt) |
 | Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path | met |
 | Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.46 ns | ss | extracted sense path | met |
-| X below VCLAMP on bits that read 1 (own row) | at most 50 mV | 33.6 mV | fs | extracted sense path | met |
+| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 33.6 mV | fs | extracted sense path | met |
 | OTA tail headroom above VDSAT (own row) | at least 40 mV | 105 mV | sf | extracted conveyor | met |
 | Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
 | Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
@@ -118,12 +121,13 @@ LVS.
 
 Outside the sign-off run, `make corners` (`doc/corners.rst`) met every row at
 the seven crossings, read back to back at SAE_DLY = 7 without error, and read
-without error with one supply edge at each 0.5 ns step of the read window. The
-thinnest margin of these runs is X on the read of 0xF at fs with the supply
-falling 100 mV 0.5 ns after rise 0: 49.5 mV against the 50 mV budget. `make
-mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of 0.074 at tt and 0.089
-at ss over 200 samples. Both ran on commit 2110cc9, whose circuits and
-testbenches are those of the CI run above.
+without error with one supply edge at each 0.5 ns step of the read window.
+The thinnest margin of these runs is X on the read of 0xF at fs with the supply
+falling 100 mV 0.5 ns after rise 0: 49.5 mV against the 50 mV budget. `make mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of
+0.074 at tt and 0.089 at ss over 200 samples. The crossings and the mismatch
+ran on commit 2110cc9, whose circuits and testbenches are those of the CI run
+above, with X judged from IDLE's fall. The edge sweep and the back-to-back case
+were run again on 8508c55 with X judged from the wordline's rise.
 
 Open rows and parts not built yet are listed, with their reasons, in
 `signoff/pending`.
