@@ -48,6 +48,7 @@ build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/t
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/logic.mk
 
 test: build
 	@echo "=== pytest at $$(date +%T)"
@@ -67,6 +68,9 @@ corners: build
 mismatch: build
 	$(PYTHON) scripts/mismatch.py
 
-pattern lvs pex model datasheet:
+model: build
+	$(PYTHON) scripts/model_record.py
+
+pattern lvs pex datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending"
 	@exit 1
