@@ -212,3 +212,30 @@ near the driver while the standing current is still on. The read at the five
 locked corners gave the same figures with both windows (``signoff sim`` of
 ``read``, worst 33.6 mV at fs).
 
+
+Model settling constant
+-----------------------
+
+The first extraction of tau_cv took the conveyor's step with the clamp still
+regulating (cell on, IDLE falling), which gave 0.84 ns at tt against 1.14 ns
+for the read of a 0, whose clamp cuts off as X rises by about 150 mV. The model
+would then have settled about 24% early. tau_cv now comes from the block run
+``benches/model_conveyor.sp``, where IDLE drops the standing current with every
+cell of the column off, which is the same large-signal turn-off. A second cut
+fitted the lag without the residue that it still carries in the last 0.4 ns,
+where the bench takes the final value, and missed by 5.2% at fs (3.61 against
+3.81 ns). The fit now measures the lag exactly as the path is measured, and
+the plain 63% time lies within 1 to 5% of the fitted constant at every corner,
+so the turn-off is close to a single pole. These figures come from
+``signoff sim`` runs of the model bench at tt and fs while it was written.
+
+Sense-node capacitance
+----------------------
+
+C_SN taken from the slopes of a read of a 1 and a read of a 0 together came
+out at 64 and 71 fF at ss and sf. At the cold corners the latch reset leaves SN
+0.40 to 0.45 V below its trip on a read of a 0, where the refmirror output
+leaves saturation, so that slope measured the sink and not a capacitance.
+C_SN is now taken from the read of a 1 alone (42 to 55 fF), which is more than
+the 35 fF of the plan because the latch input's Miller capacitance counts
+while SN integrates.

@@ -93,7 +93,9 @@ stands for it while the covering part is not built.
      - A model faster than the transistors fails a max-only row by its sign.
      - Minor
      - The model bench prints the absolute error.
-     - Not built yet (``model`` in ``signoff/pending``).
+     - Row ``model_settling`` (``model.settling_error_pct``) at every corner,
+       ``tests/test_model.py`` (a faster and a slower model give the same
+       figure).
    * - R12
      - WLEN and ROW change on the same edge, so the previous row fires for
        about 0.3 ns, and an unbuffered WLEN takes about 1.6 ns at ss.
@@ -196,21 +198,27 @@ stands for it while the covering part is not built.
      - A fault that patches only a drawn block's schematic changes nothing
        that is simulated.
      - Serious
-     - The conveyor mirror fault patches the schematic and the layout script
-       alike and rebuilds both.
-     - The ``[[fault]]`` entries of ``signoff/tatrom.toml``.
+     - Both conveyor faults patch the schematic and the layout script alike
+       and rebuild both: the standard-Vt mirror and the narrow mirror output
+       unit, which moves the model's copy gain A_cv.
+     - The ``[[fault]]`` entries of ``signoff/tatrom.toml`` (caught by
+       ``clamp_headroom``) and ``signoff/conveyor.toml`` (caught by
+       ``conveyor_copy_error``).
    * - V3
      - The standing current keeps about I_on in the clamp, so a read of a 1
        barely moves the sense current and the settling row measures nothing.
      - Serious
-     - The settling figure is taken on a read of a 0 from idle.
-     - Not built yet (``model_bench`` in ``signoff/pending``).
+     - The model switches I_idle with IDLE, and the settling figure is taken
+       on a read of a 0 from idle with a band of 0.1 I_on, nan where the
+       transistor step is under I_on/2.
+     - Row ``model_settling`` at every corner, ``tests/test_model.py``.
    * - V4
      - Benches share no results, so a logic bench cannot read the model
        bench's parameters.
      - Serious
-     - The logic bench makes its own parameters at tt in the same run.
-     - Not built yet (``logic_model_bench`` in ``signoff/pending``).
+     - The logic bench makes its own parameters at tt in the same run, with
+       the model bench's own code (``tatrom/model.py``).
+     - Row ``logic_bench`` (``logic.failures``), ``tests/test_logic_bench.py``.
    * - V5
      - No crossing set the passives against the transistors, while the clamp
        loop's margin rests on a res_high_po and MIM zero.
