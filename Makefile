@@ -49,6 +49,7 @@ build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/t
 include mk/sequencer.mk
 include mk/layout.mk
 include mk/logic.mk
+include mk/flow.mk
 
 test: build
 	@echo "=== pytest at $$(date +%T)"

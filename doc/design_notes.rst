@@ -239,3 +239,33 @@ leaves saturation, so that slope measured the sink and not a capacitance.
 C_SN is now taken from the read of a 1 alone (42 to 55 fF), which is more than
 the 35 fF of the plan because the latch input's Miller capacitance counts
 while SN integrates.
+
+Sequencer timing after routing
+------------------------------
+
+The first routed sequencer missed setup by 0.95 ns with the slow cold Liberty
+(ss_n40C_1v60, 5% derate). Two causes were found. The falling-edge registers
+(LRST's release toggle, WLEN's off toggle and DOUT) decoded the count and delay
+within the half cycle after a rising edge, and the analog outputs had been given
+1.5 ns from their clock edge, a figure taken from the plan's wordline timing
+rather than from what each block needs. The falling-edge conditions are now
+decoded one edge early into two rising-edge registers (``last_q`` and
+``release_q``), so a half-cycle path holds only a flop. The output budgets now
+follow the analog path: ROW, CSEL, WLEN and LRST get the half cycle, because
+the read path settles 3.8 ns after its wordline at fs and 105 C, well before
+LRST falls 7.5 ns after rise 0, and SAE gets 1.8 ns so that Q, 0.28 ns behind
+it at ss, reaches the DOUT register before fall k.
+
+DOUT was then the limit. Its register loaded Q through an enable multiplexer,
+which took 0.70 ns at the slow cold corner on top of a 0.47 ns setup, so Q had to
+arrive 1.99 ns after rise k, against 1.64 ns for SAE alone. DOUT is now clocked
+through a kit clock gate (an inverter and ``dlclkp_2``) that passes only fall k,
+and the register takes Q straight on its D pin. The clock tree is built on CLK
+alone with no insertion delay, because balancing the gate's four flops against
+the main tree had pushed every register's clock 2.2 ns late. DOUT leaves about
+2.0 ns after fall k with the slow cold Liberty, inside a 2.3 ns budget that keeps
+0.2 ns of the access limit for the bench's clock edge, and Q keeps 0.96 ns of
+setup slack against its 2.1 ns budget. The final figures are
+those of the ``flow`` testbench, whose thinnest path is WLEN's fall from the
+falling-edge toggle (0.05 ns at ss_n40C_1v60), an edge that the read path only
+needs before the next read.

@@ -130,10 +130,11 @@ stands for it while the covering part is not built.
      - The read runs use Yosys's gate netlist, while the routed macro adds a
        clock tree and buffers on SAE and Q that eat the latch's 1.1 ns.
      - Serious
-     - The sequencer's SPICE subcircuit must be written from the flow's final
-       routed netlist, with its tree, inserted buffers and wire loads. The flow
-       is not built yet.
-     - Not built yet (``routed_sequencer`` in ``signoff/pending``).
+     - The sequencer's SPICE subcircuit is written in the build from the
+       flow's final routed netlist, with its tree, inserted buffers and the
+       extracted capacitance of each net, and every read run uses it.
+     - ``read`` (access, ``q_slack_ns``, bit errors) at every corner on the
+       routed sequencer, and the ``flow`` testbench's rows.
    * - S3
      - An image that repeats by ADDR[1:0] lets a decoder that ignores the row
        address read the sixteen words without error.

@@ -6,6 +6,7 @@ VVP ?= vvp
 
 SEQUENCER_RTL := rtl/sequencer.sv
 SEQUENCER_TB := tb/sequencer_tb.sv
+FLOW_RESULTS ?= build/flow/results/sky130hd/sequencer/base
 
 .PHONY: sequencer logic-rtl logic-gates logic-reset
 
@@ -16,8 +17,11 @@ build/sequencer/sequencer.v build/sequencer/sequencer.json &: $(SEQUENCER_RTL) s
 	@mkdir -p build/sequencer
 	TMPDIR=/tmp TERM=xterm PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l build/sequencer/synth.log -c scripts/synth_sequencer.tcl
 
-build/spice/sequencer.spice: build/sequencer/sequencer.json scripts/gates_to_spice.py
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/gates_to_spice.py --top sequencer $< $@
+# the routed netlist with its wire capacitance, in the rtl's port order. The flow's
+# netlist leaves out the taps, fill and decap cells, which carry no signal.
+build/spice/sequencer.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(SEQUENCER_RTL) scripts/gates_to_spice.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/gates_to_spice.py --top sequencer --ports-from $(SEQUENCER_RTL) \
+	  --spef $(FLOW_RESULTS)/6_final.spef $< $@
 
 build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB)
 	@mkdir -p build/sequencer
@@ -26,10 +30,11 @@ build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB)
 logic-rtl: build/sequencer/sequencer_tb.vvp
 	$(VVP) -n $< > build/sequencer/sequencer_tb.log; status=$$?; cat build/sequencer/sequencer_tb.log; exit $$status
 
-# the same bench on the gate netlist, with the kit's functional models
+# the same bench on the routed netlist, with the kit's functional models
 SEQUENCER_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-build/sequencer/sequencer_gates_tb.vvp: build/sequencer/sequencer.v $(SEQUENCER_TB)
+build/sequencer/sequencer_gates_tb.vvp: $(FLOW_RESULTS)/6_final.v $(SEQUENCER_TB)
+	@mkdir -p build/sequencer
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.05 -o $@ \
 	  $(SEQUENCER_KIT_VERILOG)/primitives.v $(SEQUENCER_KIT_VERILOG)/sky130_fd_sc_hd.v $^
 

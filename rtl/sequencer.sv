@@ -34,14 +34,38 @@ module sequencer (
     logic [2:0] next_delay;
     logic       launch;
 
+    // The falling-edge registers act on conditions that a rising-edge register
+    // has already decoded from the next state, so their half-cycle paths hold
+    // only a flop and a mux.
+    logic       busy_next;
+    logic [2:0] count_next;
+    logic [2:0] delay_next;
+    logic       last_q;
+    logic       release_q;
+
     // The wordline rises two cycles ahead of SAE at every delay, so a long
     // delay does not leave a cut-off clamp loop 35 ns to drift before the next
     // read, with only 2.5 ns between WLEN's fall and the next rise 0.
-    assign last       = busy && (count == delay);
+    assign last       = last_q;
     assign start      = READ && (!busy || last);
     assign next_delay = (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
     assign launch     = start ? (next_delay <= 3'd2)
                               : (busy && !last && delay >= 3'd3 && count == delay - 3'd3);
+
+    always_comb begin
+        busy_next  = busy;
+        count_next = count;
+        delay_next = delay;
+        if (start) begin
+            busy_next  = 1'b1;
+            count_next = 3'd0;
+            delay_next = next_delay;
+        end else if (last) begin
+            busy_next = 1'b0;
+        end else if (busy) begin
+            count_next = count + 3'd1;
+        end
+    end
 
     // rising edge
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -52,10 +76,14 @@ module sequencer (
             row_q          <= 4'd0;
             column_q       <= 4'b0001;
             sense_q        <= 1'b0;
+            last_q         <= 1'b0;
+            release_q      <= 1'b0;
             wordline_on    <= 1'b0;
             restore_toggle <= 1'b0;
         end else begin
-            sense_q <= busy && (count == delay - 3'd1);
+            sense_q   <= release_q;
+            last_q    <= busy_next && (count_next == delay_next);
+            release_q <= busy_next && (count_next == delay_next - 3'd1);
 
             if (last)
                 restore_toggle <= ~restore_toggle;
@@ -63,16 +91,13 @@ module sequencer (
             if (launch)
                 wordline_on <= ~wordline_on;
 
+            busy  <= busy_next;
+            count <= count_next;
+            delay <= delay_next;
+
             if (start) begin
-                busy     <= 1'b1;
-                count    <= 3'd0;
-                delay    <= next_delay;
                 row_q    <= ADDR[5:2];
                 column_q <= 4'b0001 << ADDR[1:0];
-            end else if (last) begin
-                busy <= 1'b0;
-            end else if (busy) begin
-                count <= count + 3'd1;
             end
         end
     end
@@ -82,16 +107,42 @@ module sequencer (
         if (!RST_N) begin
             release_toggle <= 1'b0;
             wordline_off   <= 1'b0;
-            data_q         <= 4'd0;
         end else begin
-            if (busy && (count == delay - 3'd1))
+            if (release_q)
                 release_toggle <= ~release_toggle;
 
-            if (last) begin
+            if (last_q)
                 wordline_off <= ~wordline_off;
-                data_q       <= Q;
-            end
         end
+    end
+
+    // DOUT register, on a clock gate that passes only fall k. Q comes about
+    // 2 ns after rise k at ss, and an enable mux ahead of a falling-edge flop
+    // would cost 0.7 ns of the 2.5 ns before fall k.
+    logic clock_n;
+    logic dout_clock;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkinv_2 dout_clock_inverter (.A(CLK), .Y(clock_n));
+    sky130_fd_sc_hd__dlclkp_2 dout_clock_gate (.CLK(clock_n), .GATE(last_q), .GCLK(dout_clock));
+`else
+    logic gate_open;
+
+    assign clock_n = ~CLK;
+
+    always_latch begin
+        if (!clock_n)
+            gate_open = last_q;
+    end
+
+    assign dout_clock = clock_n & gate_open;
+`endif
+
+    always_ff @(posedge dout_clock or negedge RST_N) begin
+        if (!RST_N)
+            data_q <= 4'd0;
+        else
+            data_q <= Q;
     end
 
     logic wordline_enable;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write a SPICE subcircuit from a Yosys gate netlist mapped onto sky130_fd_sc_hd."""
+"""Write a SPICE subcircuit from a gate netlist mapped onto sky130_fd_sc_hd."""
 
 import argparse
 import json
@@ -50,9 +50,10 @@ def read_kit_ports(path):
 def verilog_to_json(path, top, liberty):
     # the liberty gives yosys the cell pin directions; keep every cell so that
     # opt_clean only folds assigns into their nets
+    read = "read_verilog -sv" if Path(path).suffix == ".sv" else "read_verilog"
     script = (
-        f"read_liberty -lib {liberty}; read_verilog {path}; hierarchy -check"
-        f"{' -top ' + top if top else ' -auto-top'}; setattr -set keep 1 c:*; opt_clean"
+        f"read_liberty -lib {liberty}; {read} {path}; hierarchy -check"
+        f"{' -top ' + top if top else ' -auto-top'}; proc; setattr -set keep 1 c:*; opt_clean"
     )
     with tempfile.TemporaryDirectory() as folder:
         out = Path(folder) / "netlist.json"
@@ -67,7 +68,7 @@ def verilog_to_json(path, top, liberty):
 
 def load_netlist(path, top, liberty):
     path = Path(path)
-    if path.suffix == ".v":
+    if path.suffix in (".v", ".sv"):
         return verilog_to_json(path, top, liberty)
     try:
         return json.loads(path.read_text())
@@ -93,7 +94,9 @@ def pick_top(netlist, top):
 
 
 def spice_name(text):
-    return re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_") or "net"
+    # a node named 000 could be read as ground
+    name = re.sub(r"[^A-Za-z0-9_]", "_", text).strip("_") or "net"
+    return "n" + name if name[0].isdigit() else name
 
 
 def bit_names(name, bits, offset=0, upto=False):
@@ -137,7 +140,7 @@ def build_nets(module):
                 raise NetlistError(f"port name {label} is used twice")
             names[bit] = label
             used.add(label)
-            ports.append((label, info.get("direction"), bit))
+            ports.append((label, info.get("direction"), bit, port))
 
     # public wires first, then generated names
     netnames = sorted(
@@ -159,11 +162,94 @@ def build_nets(module):
     return names, ports, used
 
 
-def write_spice(netlist, kit_ports, top=None, source="netlist"):
+def order_ports(ports, order):
+    """Ports regrouped in the order of another view's port names, bits kept in place."""
+    present = list(dict.fromkeys(port for _, _, _, port in ports))
+    if sorted(order) != sorted(present):
+        raise NetlistError(
+            f"ports {' '.join(present)} differ from the reference's {' '.join(order)}"
+        )
+    return [entry for name in order for entry in ports if entry[3] == name]
+
+
+def net_bits(module):
+    """Bit of every net name as a parasitics file spells it, ADDR[0] for a bus bit."""
+    bits = {}
+    entries = list(module.get("ports", {}).items()) + list(module.get("netnames", {}).items())
+    for name, info in entries:
+        wire = info.get("bits", [])
+        if len(wire) == 1:
+            bits.setdefault(name, wire[0])
+            continue
+        indices = list(range(info.get("offset", 0), info.get("offset", 0) + len(wire)))
+        if info.get("upto"):
+            indices.reverse()
+        for index, bit in zip(indices, wire):
+            bits.setdefault(f"{name}[{index}]", bit)
+    return bits
+
+
+SPEF_UNITS = {"FF": 1.0, "PF": 1e3, "NF": 1e6, "UF": 1e9}
+
+
+def read_spef_caps(path):
+    """Total capacitance of every *D_NET in fF, by net name."""
+    unit = None
+    name_map = {}
+    caps = {}
+    in_map = False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0]
+        if keyword == "*C_UNIT":
+            try:
+                unit = float(fields[1]) * SPEF_UNITS[fields[2].upper()]
+            except (IndexError, KeyError, ValueError):
+                raise NetlistError(f"{path}:{number}: unreadable *C_UNIT line {line!r}") from None
+            if len(fields) != 3:
+                raise NetlistError(f"{path}:{number}: unreadable *C_UNIT line {line!r}")
+        elif keyword == "*NAME_MAP":
+            in_map = True
+        elif in_map and keyword.startswith("*") and keyword[1:].isdigit():
+            if len(fields) != 2:
+                raise NetlistError(f"{path}:{number}: unreadable name map line {line!r}")
+            name_map[keyword] = fields[1]
+        elif keyword == "*D_NET":
+            in_map = False
+            if unit is None:
+                raise NetlistError(f"{path}:{number}: *D_NET ahead of *C_UNIT")
+            if len(fields) != 3:
+                raise NetlistError(f"{path}:{number}: unreadable *D_NET line {line!r}")
+            name = fields[1]
+            if name.startswith("*"):
+                if name not in name_map:
+                    raise NetlistError(f"{path}:{number}: {name} is not in the name map")
+                name = name_map[name]
+            try:
+                value = float(fields[2]) * unit
+            except ValueError:
+                raise NetlistError(f"{path}:{number}: unreadable capacitance {fields[2]!r}") from None
+            if not value >= 0:
+                raise NetlistError(f"{path}:{number}: negative capacitance {fields[2]!r}")
+            name = name.replace("\\", "")
+            caps[name] = caps.get(name, 0.0) + value
+        elif keyword.startswith("*") and keyword != "*NAME_MAP":
+            in_map = False
+    if not caps:
+        raise NetlistError(f"{path} holds no *D_NET")
+    return caps
+
+
+def write_spice(netlist, kit_ports, top=None, source="netlist", port_order=None, net_caps=None):
     top, module = pick_top(netlist, top)
     if top.startswith(KIT_PREFIX):
         raise NetlistError(f"top module {top} must not carry the kit prefix {KIT_PREFIX}")
     names, ports, used = build_nets(module)
+    if port_order is not None:
+        ports = order_ports(ports, port_order)
+    modules = netlist.get("modules", {})
 
     def net(bit):
         if bit not in names:
@@ -174,7 +260,7 @@ def write_spice(netlist, kit_ports, top=None, source="netlist"):
             used.add(label)
         return names[bit]
 
-    drivers = {bit for _, direction, bit in ports if direction == "input"}
+    drivers = {bit for _, direction, bit, _ in ports if direction == "input"}
     sinks = {}
     instances = []
     labels = set()
@@ -193,12 +279,26 @@ def write_spice(netlist, kit_ports, top=None, source="netlist"):
         if extra:
             raise NetlistError(f"cell {cell_name} ({cell_type}) has no pin {', '.join(extra)}")
 
+        label = f"X{index}" if cell.get("hide_name") else "X" + spice_name(cell_name)
+        while label in labels:
+            label += "_"
+        labels.add(label)
+
         nodes = []
         for pin in kit_ports[cell_type]:
             if pin in SUPPLY_NETS:
                 nodes.append(SUPPLY_NETS[pin])
                 continue
             bits = connections.get(pin)
+            cell_pins = modules.get(cell_type, {}).get("ports", {})
+            if not bits and cell_pins.get(pin, {}).get("direction") == "output":
+                # an open output, such as a dummy load of the clock tree, gets a node of its own
+                node = f"{label[1:]}_{pin}"
+                while node in used:
+                    node += "_"
+                used.add(node)
+                nodes.append(node)
+                continue
             if not bits:
                 raise NetlistError(f"pin {pin} of cell {cell_name} ({cell_type}) is unconnected")
             if len(bits) != 1:
@@ -210,14 +310,10 @@ def write_spice(netlist, kit_ports, top=None, source="netlist"):
             else:
                 sinks.setdefault(bits[0], f"pin {pin} of cell {cell_name}")
 
-        label = f"X{index}" if cell.get("hide_name") else "X" + spice_name(cell_name)
-        while label in labels:
-            label += "_"
-        labels.add(label)
         instances.append((label, nodes, cell_type))
 
     # floating nets, where the netlist gives pin directions
-    for label, direction, bit in ports:
+    for label, direction, bit, _ in ports:
         if direction == "output":
             sinks.setdefault(bit, f"output {label}")
     if any(cell.get("port_directions") for cell in cells.values()):
@@ -226,11 +322,31 @@ def write_spice(netlist, kit_ports, top=None, source="netlist"):
                 raise NetlistError(f"{where} reads net {names[bit]}, which nothing drives")
 
     lines = [f"* generated by scripts/gates_to_spice.py from {source}, do not edit"]
-    lines += wrap([".subckt", top] + [label for label, _, _ in ports] + ["VDD", "VSS"])
+    lines += wrap([".subckt", top] + [label for label, _, _, _ in ports] + ["VDD", "VSS"])
     for label, nodes, cell_type in instances:
         lines += wrap([label] + nodes + [cell_type])
+    if net_caps is not None:
+        lines.append("* wire capacitance of each net, lumped to VSS")
+        lines += cap_lines(module, names, net_caps)
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n", len(instances)
+
+
+def cap_lines(module, names, net_caps):
+    bits = net_bits(module)
+    totals = {}
+    for name, value in net_caps.items():
+        if name not in bits:
+            raise NetlistError(f"parasitics name net {name}, which the netlist lacks")
+        bit = bits[name]
+        if not isinstance(bit, int) or bit not in names:
+            raise NetlistError(f"parasitics name net {name}, which no cell or port uses")
+        totals[bit] = totals.get(bit, 0.0) + value
+    lines = []
+    for bit, value in sorted(totals.items(), key=lambda item: names[item[0]]):
+        if value > 0:
+            lines.append(f"Cw{names[bit]} {names[bit]} VSS {value:.4g}f")
+    return lines
 
 
 def wrap(fields):
@@ -253,12 +369,20 @@ def main(argv=None):
     parser.add_argument("--top", help="module to write (default: the netlist's top)")
     parser.add_argument("--kit-spice", default=default_kit_spice(), help="kit cell SPICE")
     parser.add_argument("--liberty", default=default_liberty(), help="kit liberty, for .v input")
+    parser.add_argument("--ports-from", help="netlist or rtl whose top gives the port order")
+    parser.add_argument("--spef", help="parasitics whose net totals are lumped to VSS")
     args = parser.parse_args(argv)
 
     try:
         kit_ports = read_kit_ports(args.kit_spice)
         netlist = load_netlist(args.netlist, args.top, args.liberty)
-        text, count = write_spice(netlist, kit_ports, args.top, args.netlist)
+        order = None
+        if args.ports_from:
+            top = pick_top(netlist, args.top)[0]
+            reference = load_netlist(args.ports_from, top, args.liberty)
+            order = list(pick_top(reference, top)[1].get("ports", {}))
+        caps = read_spef_caps(args.spef) if args.spef else None
+        text, count = write_spice(netlist, kit_ports, args.top, args.netlist, order, caps)
     except (NetlistError, OSError) as error:
         print(f"gates_to_spice: {error}", file=sys.stderr)
         return 1

@@ -14,10 +14,10 @@ gates_to_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gates_to_spice)
 
 
-def run_writer(case, tmp_path):
+def run_writer(case, tmp_path, *options):
     output = tmp_path / "out.spice"
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / case), str(output)],
+        [sys.executable, str(SCRIPT), str(CASES / case), str(output), *options],
         capture_output=True, text=True,
     )
     return result, output
@@ -92,3 +92,68 @@ def test_bad_netlist_fails(case, message, tmp_path):
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
+
+
+def test_net_capacitance(tmp_path):
+    result, output = run_writer("gates_small.v", tmp_path, "--spef", str(CASES / "gates_small.spef"))
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    caps = [line for line in lines if line.startswith("Cw")]
+    # n2 is joined to n1 by an assign, so its wire adds to n1's; Z's is zero
+    assert caps == ["CwA A VSS 1.25f", "CwCLK CLK VSS 3.1f", "Cwn1 n1 VSS 0.6f"]
+    assert lines[-1] == ".ends small"
+
+
+def test_spef_units_and_escapes(tmp_path):
+    spef = tmp_path / "units.spef"
+    spef.write_text("*C_UNIT 1 FF\n*NAME_MAP\n*1 state\\[0\\]\n*2 Q\n*D_NET *1 0.5\n*END\n*D_NET *2 1.5\n")
+    caps = gates_to_spice.read_spef_caps(spef)
+    assert caps == {"state[0]": 0.5, "Q": 1.5}
+
+
+@pytest.mark.parametrize("spef, message", [
+    ("gates_garbled.spef", "unreadable capacitance"),
+    ("gates_unknown_net.spef", "lacks"),
+    ("gates_missing.spef", "No such file"),
+])
+def test_bad_spef_fails(spef, message, tmp_path):
+    result, output = run_writer("gates_small.v", tmp_path, "--spef", str(CASES / spef))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_spef_without_nets_fails(tmp_path):
+    spef = tmp_path / "empty.spef"
+    spef.write_text("*SPEF \"ieee 1481-1999\"\n*C_UNIT 1 PF\n")
+    with pytest.raises(gates_to_spice.NetlistError, match="no \\*D_NET"):
+        gates_to_spice.read_spef_caps(spef)
+
+
+def test_port_order_from_reference(tmp_path):
+    result, output = run_writer("gates_small.v", tmp_path,
+                                "--ports-from", str(CASES / "gates_small_ports.v"))
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().splitlines()[1] == ".subckt small CLK Z Y B A VDD VSS"
+
+
+def test_port_order_must_match(tmp_path):
+    result, output = run_writer("gates_open_output.v", tmp_path,
+                                "--top", "open_output", "--ports-from", str(CASES / "gates_small.v"))
+    assert result.returncode != 0
+    assert not output.exists()
+
+
+def test_open_output_gets_own_node(tmp_path):
+    result, output = run_writer("gates_open_output.v", tmp_path,
+                                "--spef", str(CASES / "gates_open_output.spef"))
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "Xload CLK VSS VSS VDD VDD load_Y sky130_fd_sc_hd__clkinv_1" in text
+    # a bracketed net name maps to the same node in the netlist and the parasitics
+    assert "Cwstate0 state0 VSS 0.5f" in text
+
+
+def test_numeric_names_are_not_ground():
+    assert gates_to_spice.spice_name("_000_") == "n000"
+    assert gates_to_spice.spice_name("net5") == "net5"

@@ -1,0 +1,53 @@
+current_design sequencer
+
+# clock
+create_clock -name CLK -period 5.0 [get_ports CLK]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# bench drive, 200 ps edges through 50 ohm
+set_input_transition 0.2 [all_inputs]
+
+# control inputs change 1 ns after a falling clock edge
+set control_inputs [get_ports {RST_N READ ADDR[*] SAE_DLY[*]}]
+set_input_delay 1.0 -clock CLK -clock_fall $control_inputs
+
+# Q is valid at most 2.1 ns after rise k (SAE's 1.8 ns below and the latch's
+# 0.28 ns at ss), and resets no sooner than 0.3 ns after rise k+1
+set_input_delay -max 2.1 -clock CLK [get_ports {Q[*]}]
+set_input_delay -min 0.3 -clock CLK [get_ports {Q[*]}]
+
+# Analog controls change on both clock edges, and an output delay against both
+# edges leaves each edge 2.5 ns less that delay, since the next edge is half a
+# period away. ROW, CSEL and WLEN get the whole half cycle, because the read path
+# then settles (3.8 ns after the wordline at fs and 105 C) well before LRST falls
+# at fall k-1, 7.5 ns after rise 0. LRST gets it too, which leaves the sense node
+# at least SAE's own delay to integrate, more than the 0.75 ns that 200 mV needs at
+# fs. SAE gets 1.8 ns, so that Q reaches the DOUT register before fall k.
+set slow_outputs [get_ports {ROW[*] CSEL[*] WLEN LRST}]
+set_output_delay -max 0.0 -clock CLK $slow_outputs
+set_output_delay -max 0.0 -clock CLK -clock_fall -add_delay $slow_outputs
+set_output_delay -min 0.0 -clock CLK -add_delay $slow_outputs
+
+set_output_delay -max 0.7 -clock CLK [get_ports SAE]
+set_output_delay -max 0.7 -clock CLK -clock_fall -add_delay [get_ports SAE]
+set_output_delay -min 0.0 -clock CLK -add_delay [get_ports SAE]
+
+# DOUT valid within 2.3 ns of fall k, with the pin's load below. The access limit
+# at k = 2 leaves 2.5 ns, and 0.2 ns is kept for the bench's own clock edge, which
+# reaches CLK through 50 ohm with 200 ps of rise.
+set_output_delay -max 2.7 -clock CLK -clock_fall [get_ports {DOUT[*]}]
+set_output_delay -min 0.0 -clock CLK -clock_fall -add_delay [get_ports {DOUT[*]}]
+
+# loads in pF, gate capacitance of the analog inputs and their wires
+set_load 0.040 [get_ports {CSEL[*]}]
+set_load 0.045 [get_ports WLEN]
+set_load 0.020 [get_ports {SAE LRST}]
+set_load 0.010 [get_ports {ROW[*]}]
+# inv_1 input and 10 fF
+set_load 0.0124 [get_ports {DOUT[*]}]
+
+# derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -1,0 +1,6 @@
+# port delays count from the built tree, so read the constraints again before repair
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+repair_timing_helper
+detailed_placement

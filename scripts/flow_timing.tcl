@@ -1,0 +1,43 @@
+foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_RCX_RULES FLOW_SPEF} {
+    if {![info exists ::env($name)]} {
+        error "$name is not set"
+    }
+}
+foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_RCX_RULES} {
+    if {![file readable $::env($name)]} {
+        error "cannot read $::env($name)"
+    }
+}
+
+# one liberty corner per session, so that no latency mixes two corners
+read_liberty $::env(FLOW_LIBERTY)
+read_db $::env(FLOW_ODB)
+
+# the constraints as the flow read them after the clock tree, derates included
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+
+# parasitics
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+write_spef $::env(FLOW_SPEF)
+read_spef $::env(FLOW_SPEF)
+report_parasitic_annotation -report_unannotated
+
+# outputs that drive nothing, such as a dummy clock load or a spare complement,
+# have no wire to extract
+foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] != "output"} {
+        continue
+    }
+    set net [$pin net]
+    if {$net == "NULL" || [llength [get_pins -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]] < 2} {
+        puts "unloaded output [get_full_name $pin]"
+    }
+}
+
+# slacks
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay max -group_path_count 1 -fields {slew cap} -digits 3
+report_checks -path_delay min -group_path_count 1 -fields {slew cap} -digits 3
