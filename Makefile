@@ -50,6 +50,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk
+include mk/targets.mk
 
 test: build
 	@echo "=== pytest at $$(date +%T)"
@@ -72,6 +73,3 @@ mismatch: build
 model: build
 	$(PYTHON) scripts/model_record.py
 
-pattern lvs pex datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending"
-	@exit 1

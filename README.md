@@ -35,7 +35,7 @@ decision depends on a current ratio and not on a precharged voltage.
 
 | Block | Form | Function |
 |---|---|---|
-| `sequencer` | SystemVerilog, synthesised onto sky130_fd_sc_hd | Registers the address, runs WLEN, LRST and SAE, registers DOUT |
+| `sequencer` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow | Registers the address, runs WLEN, LRST and SAE, registers DOUT through a clock gate that passes only the sampling edge |
 | `row_decoder` | SPICE | Two 2-to-4 static predecoders, 16 `wl_driver` units and a replica wordline that makes IDLE |
 | `wl_driver` | xschem | NAND3 of the predecoded lines and WLEN into three tapered inverters |
 | `rom_array` | SPICE typed from `data/image.hex` | 16 x 16 nfet_01v8 cells (0.42/0.45) and a reference column, with bitline and wordline R and C of a logic-rule cell pitch |
@@ -50,7 +50,17 @@ in the editor, and are kept and edited as xschem schematics from here on. Those
 of the four drawn blocks have since been redrawn with wires, supplies at top and
 bottom and signal from left to right, while `bias` and `wl_driver` still carry a
 pin label on every terminal. The array, the sequencer's SPICE subcircuit and the
-read stimulus are written in the build by committed scripts.
+read stimulus are written in the build by committed scripts. The sequencer's
+subcircuit comes from the routed netlist of the flow (`flow/`, `scripts/flow.sh`),
+with its clock tree, inserted buffers and the extracted capacitance of each net.
+
+The real-number model in `model/` describes one read path with the equations of
+the design: the cell current once the wordline passes 50%, the conveyor's
+first-order copy of it with the standing current that IDLE switches, the sense
+node integrating the difference with half the reference current, and the latch
+taking its sign. `model/tatrom_macro.sv` puts four such paths, the image and the
+sequencer's RTL together for whole reads. Its parameters come from block runs of
+the transistors at the same corner, made by `tatrom/model.py`.
 
 colmux4, conveyor, refmirror and latch are drawn by one Magic Tcl script each in
 `layout/`, which places the kit's own devices with Magic's device generators
