@@ -4,6 +4,7 @@
 import argparse
 import hashlib
 import math
+import os
 import re
 import subprocess
 import sys
