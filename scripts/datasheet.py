@@ -727,8 +727,8 @@ def main(argv=None):
             print(f"pex {Path(path).stem}: {counts['devices']} devices, {counts['capacitors']} capacitors, "
                   f"{counts['wiring_fF']:.2f} fF of wiring, in {path}")
         return 0
-    if not 1 <= args.jobs <= 3:
-        parser.error("--jobs runs from 1 to 3")
+    if not 1 <= args.jobs <= (os.cpu_count() or 1):
+        parser.error(f"--jobs runs from 1 to the {os.cpu_count()} cores")
 
     record = ROOT / args.record
     doc = ROOT / args.doc
