@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. Each finding below was shown with
 a failing case. A second review of the plan added cases S1 to S4, the review of
 the first landing L1 to L4, and the review of the plan for the drawn sense core
-V1 to V6. C1 was found by the sweeps of ``make corners``. The last
+V1 to V6. C1 was found by the sweeps of ``make corners``, and F1 by the
+timing testbench of the sequencer's flow. The last
 column names the test or run that covers each finding, or the pending item that
 stands for it while the covering part is not built.
 
@@ -244,4 +245,15 @@ stands for it while the covering part is not built.
        analog path with the timing of k = 2.
      - The Icarus run of the RTL and gates (``tests/test_sequencer.py``), and
        the back-to-back case of ``doc/corners.rst``.
-
+   * - F1
+     - The routed sequencer missed setup by 0.95 ns with the slow cold
+       Liberty and a 5% derate: the falling-edge registers decoded the count
+       within half a cycle, and DOUT loaded Q through a 0.70 ns enable
+       multiplexer ahead of a 0.47 ns setup.
+     - Serious
+     - The falling-edge conditions are decoded a cycle early into rising-edge
+       registers, and DOUT is clocked through a kit clock gate that passes
+       only fall k. The analog outputs' budgets follow what each block needs.
+       Access rises by about 0.5 ns (13.65 ns at ss).
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_routed``, and ``read``
+       (access, ``q_slack_ns``) on the routed sequencer.

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from pattern import DRAWN, commit_of, netlist_source, printed_figures  # noqa: E402
 from tatrom import timing  # noqa: E402
-from tatrom.measure import MeasureError, first_crossing, load_waves, wave  # noqa: E402
+from tatrom.measure import MeasureError, first_crossing, load_pairs, load_waves, wave  # noqa: E402
 
 CONFIG = "signoff/tatrom.toml"
 RECORD = "build/signoff/tatrom"
@@ -574,7 +574,7 @@ def step_wakeup(doc, out, jobs, reuse):
     for corner in CORNERS:
         run = folder / "spec" / "wakeup" / corner
         time_s, waves = load_waves(run / "wakeup_waves.txt")
-        figures = wakeup_figures(time_s, waves, read_meta(run / "wakeup_meta.txt")["vdd_final"])
+        figures = wakeup_figures(time_s, waves, load_pairs(run / "wakeup_meta.txt")["vdd_final"])
         results[corner] = (time_s, waves, figures)
     slowest = slowest_corner({c: results[c][2]["wake_ns"] for c in CORNERS})
     shown = {c: results[c] for c in ("tt", slowest)}
@@ -643,7 +643,7 @@ def step_waves(doc, config, record, report):
     for corner in WAVE_CORNERS:
         run = record / "spec" / "read" / corner
         time_s, waves = load_waves(run / "read_waves.txt")
-        meta = read_meta(run / "read_meta.txt")
+        meta = load_pairs(run / "read_meta.txt")
         draw_waves(time_s, waves, 4, meta["sae_count"], f"read testbench at {corner}, first four reads",
                    doc / f"datasheet_waves_{corner}.png")
     write(doc / "datasheet_waves.rst", [
@@ -684,20 +684,11 @@ def step_timing(doc):
     draw_timing(doc / "datasheet_timing.png")
 
 
-def read_meta(path):
-    meta = {}
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) != 2:
-            raise MeasureError(f"{path}: unreadable line {line!r}")
-        meta[parts[0]] = float(parts[1])
-    return meta
-
 
 def wakeup_post(folder):
     try:
         time_s, waves = load_waves(folder / "wakeup_waves.txt")
-        figures = wakeup_figures(time_s, waves, read_meta(folder / "wakeup_meta.txt")["vdd_final"])
+        figures = wakeup_figures(time_s, waves, load_pairs(folder / "wakeup_meta.txt")["vdd_final"])
     except (OSError, KeyError, MeasureError, ValueError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1

@@ -16,9 +16,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tatrom import read_post, timing  # noqa: E402
+from tatrom import read_post  # noqa: E402
 from tatrom.image import BITS, GROUPS, load_hex, load_order  # noqa: E402
-from tatrom.measure import MeasureError, first_crossing, load_waves, logic_level, value_at, wave  # noqa: E402
+from tatrom.measure import MeasureError, load_waves, wave  # noqa: E402
 from tatrom.stimulus import stimulus  # noqa: E402
 
 NS = 1e-9
@@ -105,30 +105,11 @@ def read_results(time_s, waves, meta, words, order):
     previous = RESET_WORD
     for i, address in enumerate(order):
         expected = words[address]
-        start = timing.read_events(i, sae_count)["rise0"] * NS
-        edge = first_crossing(time_s, clock, supply / 2, +1, start - 0.5 * NS, start + 0.5 * NS)
-        if math.isnan(edge):
-            raise MeasureError(f"read {i}: no clock edge near rise 0")
-        got = 0
-        bad = 0
-        invalid = 0
-        access = []
-        for b in range(BITS):
-            want = (expected >> b) & 1
-            level = logic_level(value_at(time_s, dout[b], read_post.sample_time(i, len(order))), supply)
-            if level is None:
-                invalid += 1
-            if level != want:
-                bad += 1
-            if level:
-                got |= 1 << b
-            if want != (previous >> b) & 1 and level == want:
-                t = first_crossing(time_s, dout[b], supply / 2, +1 if want else -1,
-                                   start, start + timing.READ_NS * NS)
-                if not math.isnan(t):
-                    access.append((t - edge) / NS)
-        results.append({"address": address, "expected": expected, "got": got, "bad_bits": bad,
-                        "invalid_bits": invalid, "changed_bits": ones(expected ^ previous),
+        word = read_post.judge_word(time_s, clock, dout, supply, i, len(order), sae_count, expected, previous)
+        access = word["access"]
+        results.append({"address": address, "expected": expected, "got": word["got"],
+                        "bad_bits": word["bad"], "invalid_bits": word["invalid"],
+                        "changed_bits": ones(expected ^ previous),
                         "access_ns": max(access) if access else math.nan})
         previous = expected
     return results

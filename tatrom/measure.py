@@ -1,6 +1,7 @@
 """Waveform measurements shared by the post-processing scripts."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -28,6 +29,17 @@ def load_waves(path):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return time, waves
+
+
+def load_pairs(path):
+    """Name and number on each line of a run's small record file."""
+    pairs = {}
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 2:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        pairs[parts[0]] = float(parts[1])
+    return pairs
 
 
 def wave(waves, name):

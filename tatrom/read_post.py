@@ -9,19 +9,14 @@ from pathlib import Path
 from tatrom import timing
 from tatrom.image import BITS, ROOT, load_hex, load_order
 from tatrom.measure import (MeasureError, average, crossings, first_crossing, largest_departure,
-                            load_waves, logic_level, value_at, wave)
+                            load_pairs, load_waves, logic_level, value_at, wave)
 from tatrom.stimulus import RIPPLE_DELAY_NS
 
 NS = 1e-9
 
 
 def load_meta(path):
-    meta = {}
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) != 2:
-            raise MeasureError(f"{path}: unreadable line {line!r}")
-        meta[parts[0]] = float(parts[1])
+    meta = load_pairs(path)
     for key in ("vdd_dc", "sae_count", "reads"):
         if key not in meta:
             raise MeasureError(f"{path}: no {key}")
@@ -31,6 +26,33 @@ def load_meta(path):
 def sample_time(i, reads):
     """DOUT of read i is read just before the next read's output edge could move it."""
     return (timing.read_start(i + 1) + timing.CLOCK_NS) * NS
+
+
+def judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previous):
+    """DOUT's word after read i, its wrong and invalid bits, and the access of each bit that moved."""
+    start = timing.read_events(i, sae_count)["rise0"] * NS
+    edge = first_crossing(time, clock, supply / 2, +1, start - 0.5 * NS, start + 0.5 * NS)
+    if math.isnan(edge):
+        raise MeasureError(f"read {i}: no clock edge near rise 0")
+    got = 0
+    bad = 0
+    invalid = 0
+    access = []
+    for b in range(BITS):
+        want = (expected >> b) & 1
+        level = logic_level(value_at(time, dout[b], sample_time(i, reads)), supply)
+        if level is None:
+            invalid += 1
+        if level != want:
+            bad += 1
+        if level:
+            got |= 1 << b
+        if want != (previous >> b) & 1 and level == want:
+            t = first_crossing(time, dout[b], supply / 2, +1 if want else -1,
+                               start, start + timing.READ_NS * NS)
+            if not math.isnan(t):
+                access.append((t - edge) / NS)
+    return {"got": got, "bad": bad, "invalid": invalid, "access": access}
 
 
 def q_valid_time(time, q, expected, supply, start, limit):
@@ -69,23 +91,12 @@ def figures(time, waves, meta, words, order):
         expected = words[addr]
         events = timing.read_events(i, sae_count)
         start = events["rise0"] * NS
-        edge = first_crossing(time, clock, supply / 2, +1, start - 0.5 * NS, start + 0.5 * NS)
-        if math.isnan(edge):
-            raise MeasureError(f"read {i}: no clock edge near rise 0")
-        got = 0
-        bad = 0
+        word = judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previous)
+        got = word["got"]
+        bad = word["bad"]
+        access += word["access"]
         for b in range(BITS):
             want = (expected >> b) & 1
-            level = logic_level(value_at(time, dout[b], sample_time(i, reads)), supply)
-            if level != want:
-                bad += 1
-            if level:
-                got |= 1 << b
-            if want != (previous >> b) & 1 and level == want:
-                t = first_crossing(time, dout[b], supply / 2, +1 if want else -1,
-                                   start, start + timing.READ_NS * NS)
-                if not math.isnan(t):
-                    access.append((t - edge) / NS)
             dout_edge = events["dout_edge"] * NS
             valid = q_valid_time(time, q[b], want, supply, events["sae_rise"] * NS - 2 * NS, dout_edge)
             slack.append((dout_edge - valid) / NS if not math.isnan(valid) else -math.inf)

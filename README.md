@@ -79,37 +79,37 @@ the same timing at every delay.
 
 ## Results
 
-Every figure below is from the `signoff run` of `make test` in the clean-clone CI
-run of commit 69eb94d (855 s on 8 cores, SIGNOFF OPEN), at the locked corners.
-The commits after it changed this text, moved the wordline testbench, which no
-sign-off row uses, into the configuration of `make corners`, and opened the
-window of the X row at the selected wordline's rise instead of IDLE's fall. The
-clean-clone run of 274548c gave the same figures, and a `signoff sim` of `read`
-at the five corners gave the same X figures with the new window.
-In the read, offset, psrr and stability testbenches colmux4, conveyor,
-refmirror and latch are simulated from their extracted layouts (capacitance),
-while bias, the wordline driver, the row decoder, the array and the sequencer's
-kit cells are schematics with junction areas and estimated wire loads. The
-sign-off command words such a row "met on the schematic" because some blocks of
-the run are schematics.
+Every figure below is from `signoff run signoff/tatrom.toml` on commit efd66c6
+(SIGNOFF PASS, 18 of 18 rows, 24 minutes on six cores), whose circuits,
+testbenches, model and flow are those of the final commit; the clean-clone CI
+run of the final commit is recorded in the design notes. In the read, offset,
+psrr, stability and model testbenches colmux4, conveyor, refmirror and latch are
+simulated from their extracted layouts (capacitance), the sequencer from its
+routed netlist with the extracted capacitance of each net, and bias, the
+wordline driver, the row decoder and the array are schematics with junction
+areas and estimated wire loads. The sign-off command words such a row "met on
+the schematic" because some blocks of the run are schematics.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.10 ns | ss | extracted sense path | met |
-| Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path | met |
-| Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path | met |
-| Supply current in continuous reads | at most 1.2 mA | 0.537 mA | tt | extracted sense path | met |
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.65 ns | ss | extracted sense path, routed sequencer | met |
+| Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
+| Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path, routed sequencer | met |
+| Supply current in continuous reads | at most 1.2 mA | 0.628 mA | tt | extracted sense path, routed sequencer | met |
 | Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 33.3 dB | ff | extracted sense path, 16 drains on the bitline | met |
 | Clamp phase margin at I_on, full bitline | at least 55 deg | 104.6 deg | ff | extracted sense path, 16 drains on the bitline | met |
 | Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.093 | ss | extracted sense path | met |
-| Model settling against transistors | within 15% | | | | model not built |
+| Model settling against transistors | within 15% | 0.78% | ff | model against the extracted sense path | met |
+| Sequencer bench around the model, failed checks | 0 | 0 | Icarus, parameters at tt | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL | met |
-| Sequencer bench around the model, flow timing and routing | | | | | not built |
+| Setup slack after routing, 5% derate | at least 0 ns | 0.049 ns | ss_n40C_1v60 | routed, extracted RC | met |
+| Hold slack after routing, 5% derate | at least 0 ns | 0.234 ns | ss_n40C_1v60 | routed, extracted RC | met |
+| Router violations | 0 | 0 | | routed | met |
 | Rejection, stretch | at least 26 dB | 33.3 dB | ff | extracted sense path | met |
-| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.10 ns | ss | extracted sense path | unmet (7.86 ns at tt) |
-| Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path | met |
-| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.46 ns | ss | extracted sense path | met |
-| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 33.6 mV | fs | extracted sense path | met |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.66 ns | ss | extracted sense path, routed sequencer | unmet (8.09 ns at the best corner) |
+| Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
+| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.04 ns | ss | extracted sense path, routed sequencer | met |
+| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 33.0 mV | fs | extracted sense path | met |
 | OTA tail headroom above VDSAT (own row) | at least 40 mV | 105 mV | sf | extracted conveyor | met |
 | Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
 | Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
@@ -120,14 +120,28 @@ ss, sf and fs, 1.98 V at ff), where the headroom budgets are set, on a bitline
 with all sixteen drains coded. The headroom rows take each device's saturation
 voltage from a kit device of the same size that the testbench holds at the
 conveyor device's own terminal voltages, because the extraction renumbers the
-conveyor's devices. On bits that read 0 the clamp is cut off and X rises 142 to
-214 mV above VCLAMP (`x_rise_mv`, recorded only).
+conveyor's devices. On bits that read 0 the clamp is cut off and X rises above
+VCLAMP (`x_rise_mv`, recorded only).
 
-The planted faults of the same run were each caught: the conveyor mirror in
-standard-threshold PMOS (schematic and layout alike) by the clamp headroom row,
--208 mV at sf; a row register left out of reset by the reset test, with 15
-unknown outputs; and a refmirror output half wired to the diode in the layout by
-LVS.
+The model bench compares the real-number model with the transistors on the
+settling of a read of a 0 from the idle state, at every corner, with parameters
+from block runs at the same corner (`doc/model.rst`). The logic bench reads
+every word of the image back to back at SAE_DLY = 0, 1, 6 and 7 with READ and
+ADDR changing while busy and RST_N falling mid-read, 256 reads in all, on the
+model with parameters from its own block runs at tt. The flow testbench times
+the routed sequencer with the slow cold, slow hot and fast Liberty and counts
+the router's violations.
+
+The access time rose from 13.10 to 13.65 ns at ss with the routed sequencer,
+whose DOUT register now takes its clock through a kit clock gate (design notes,
+"Sequencer timing after routing").
+
+The planted faults were each caught: the conveyor mirror in standard-threshold
+PMOS (schematic and layout alike) by the clamp headroom row; a conveyor mirror
+output unit drawn at 5 um instead of 6 um (schematic and layout alike), which
+moves the model's copy gain A_cv by 8%, by the conveyor's copy error row in
+`signoff/conveyor.toml`; a refmirror output half wired to the diode in the
+layout by LVS; and a row register left out of reset by the reset test.
 
 Outside the sign-off run, `make corners` (`doc/corners.rst`) met every row at
 the seven crossings, read back to back at SAE_DLY = 7 without error, and read
@@ -135,12 +149,10 @@ without error with one supply edge at each 0.5 ns step of the read window.
 The thinnest margin of these runs is X on the read of 0xF at fs with the supply
 falling 100 mV 0.5 ns after rise 0: 49.5 mV against the 50 mV budget. `make mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of
 0.074 at tt and 0.089 at ss over 200 samples. The crossings and the mismatch
-ran on commit 2110cc9, whose circuits and testbenches are those of the CI run
-above, with X judged from IDLE's fall. The edge sweep and the back-to-back case
-were run again on 8508c55 with X judged from the wordline's rise.
+ran on commit 2110cc9 with the Yosys gate netlist of the sequencer, before the
+flow existed, and are not rerun on the routed sequencer.
 
-Open rows and parts not built yet are listed, with their reasons, in
-`signoff/pending`.
+Open items are listed, with their reasons, in `signoff/pending`.
 
 ## Layout
 
@@ -167,15 +179,29 @@ metals:
     make layout-png           # draws the layout pictures in doc/
     make corners              # crossings, back-to-back reads and the supply edge sweep, into doc/corners.rst
     make mismatch             # 200 offset samples at tt and ss, into doc/mismatch.rst
+    make pattern              # every word of the image at tt and fs 105 C, into doc/pattern.rst
+    make model                # the model bench at every corner, into doc/model.rst
+    make lvs                  # LVS of the four drawn blocks through the sign-off command's extraction
+    make pex                  # their extracted netlists in build/pex/, with device and capacitor counts
+    make datasheet            # curves and tables of doc/datasheet.rst from the last signoff run's record
 
 `make read` reads the word at ADDR after a word that differs from it in every
 bit, and prints the word and its access time from the clock edge.
 
 `make test` netlists the xschem cells, types the array from the image and the
-fully coded array of the load testbenches, synthesises the sequencer with Yosys
-and writes its SPICE subcircuit, draws the four layouts, runs the Python tests
-and the Icarus testbench of the sequencer, and then runs `signoff run` on each
-configuration in `signoff/`.
+fully coded array of the load testbenches, runs the kit's stock OpenROAD flow on
+the sequencer (about two minutes) and writes the SPICE subcircuit from its
+routed netlist, draws the four layouts, runs the Python tests and the Icarus
+testbenches, and then runs `signoff run` on each configuration in `signoff/`.
+Yosys also synthesises the sequencer on its own for a gate-level Icarus run.
+
+`make pattern` reads all 64 words in runs of at most sixteen, each word after a
+read of its complement, at tt and at fs 105 C, and records every word's value
+and access. `make model` runs the model bench at the five locked corners.
+`make datasheet` needs the record of a whole `signoff run signoff/tatrom.toml`
+in `build/signoff/tatrom`. It runs the wake-up, supply rejection and sense
+enable sweeps itself, and `DATASHEET_FLAGS=--reuse` keeps those already in
+`build/datasheet`.
 
 `make corners` and `make mismatch` run outside the sign-off run, through
 `signoff sim`, and take about an hour each on a few cores. `make corners` runs
@@ -189,7 +215,8 @@ made them.
 ## Tools
 
 The project needs ngspice, xschem, Yosys, Icarus Verilog, Magic, netgen,
-KLayout, Python 3 with numpy and pytest (and matplotlib for `make mismatch`),
+KLayout, OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`, Python 3 with numpy
+and pytest (and matplotlib for `make mismatch` and `make datasheet`),
 the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command
 that judges the benches against the locked limits in
 `signoff/tatrom.limits.toml`. Only a last line of SIGNOFF PASS from `signoff run`
@@ -204,10 +231,12 @@ is signed off. SIGNOFF OPEN means that every failing item stands in
 | `layout/` | Magic Tcl scripts of the drawn blocks |
 | `corners/` | Crossing corners and sweep testbench rows for `make corners` |
 | `spice/` | Row decoder and top level |
-| `rtl/`, `tb/` | Sequencer and its Icarus testbench |
+| `rtl/`, `tb/` | Sequencer, its Icarus testbench and the logic bench around the model |
+| `model/` | Real-number model of a read path and of the whole macro |
+| `flow/` | OpenROAD flow settings and constraints of the sequencer |
 | `benches/` | ngspice testbenches |
 | `data/` | ROM image and the read testbench's address order |
-| `tatrom/` | Python: image rules, stimulus and waveform measurements |
-| `scripts/` | Array and SPICE writers, synthesis, single-word read, sweeps, layout pictures |
+| `tatrom/` | Python: image rules, stimulus, waveform measurements, model parameters, flow timing |
+| `scripts/` | Array and SPICE writers, synthesis, flow, single-word read, sweeps, pattern, model record, datasheet, layout pictures |
 | `signoff/` | Sign-off configurations, locked limits, pending list |
-| `doc/` | Design review table, design notes, sweep records, layout pictures |
+| `doc/` | Datasheet, design review table, design notes, sweep and model records, pictures |
