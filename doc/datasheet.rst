@@ -151,11 +151,13 @@ Electrical characteristics
 The table gives every row of the sign-off configuration with its limit, the
 worst figure over the corners and where it occurred. In the netlist column,
 the extracted sense path means that colmux4, conveyor, refmirror and latch
-were simulated from their extracted layouts (capacitance only), while bias,
-the wordline drivers, the row decoder, the array and the sequencer's kit
-cells were schematics with junction areas and estimated wire loads. The
-sign-off command words such a row "met on the schematic" because some blocks
-of the run are schematics.
+were simulated from their extracted layouts (capacitance only), and the
+sequencer from its routed netlist with the extracted capacitance of each net,
+while bias, the wordline drivers, the row decoder and the array were schematics
+with junction areas and estimated wire loads. The sign-off command words such a
+row "met on the schematic" because some blocks of the run are schematics. The
+record is that of ``signoff run signoff/tatrom.toml`` on commit efd66c6, whose
+circuits, testbenches, model and flow are those of this datasheet's commit.
 
 .. include:: datasheet_rows.rst
 

@@ -31,6 +31,15 @@ tt read of sixteen words took over 7 minutes of CPU. A 0.5 ns print step lets
 the breakpoints of the sources and the truncation error set the step, and the
 same run takes about 5 minutes with the same bit decisions.
 
+The routed sequencer brought a read run to 8 to 11 minutes of wall time with
+six runs at once in the sign-off run of efd66c6, over the plan's 5 minutes of
+CPU. The sequencer alone, in a hand-run deck of 200 ns of reads at tt, took 80 s
+of CPU on Yosys's gate netlist and 137 s on the routed one (15,800 Newton iterations against 9,200),
+of which the 130 lumped net capacitances cost 31 s and the clock tree, the
+inserted buffers and the clock gate the rest. The capacitances are the wire
+loads that the routed netlist is there to bring, so they stay, and the read
+row's time-out allows 20 minutes.
+
 Sequencer
 ---------
 
