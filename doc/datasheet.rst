@@ -157,7 +157,8 @@ while bias, the wordline drivers, the row decoder and the array were schematics
 with junction areas and estimated wire loads. The sign-off command words such a
 row "met on the schematic" because some blocks of the run are schematics. The
 record is that of ``signoff run signoff/tatrom.toml`` on commit efd66c6, whose
-circuits, testbenches, model and flow are those of this datasheet's commit.
+circuits, testbenches, model and flow are those of this datasheet's commit; the
+clean-clone CI run of fadcdbb gave the same figures.
 
 .. include:: datasheet_rows.rst
 

@@ -79,10 +79,10 @@ the same timing at every delay.
 
 ## Results
 
-Every figure below is from `signoff run signoff/tatrom.toml` on commit efd66c6
-(SIGNOFF PASS, 18 of 18 rows, 24 minutes on six cores), whose circuits,
-testbenches, model and flow are those of the final commit; the clean-clone CI
-run of the final commit is recorded in the design notes. In the read, offset,
+Every figure below is from the `signoff run` of `make test` in the clean-clone
+CI run of commit fadcdbb (1428 s on 8 cores, every configuration SIGNOFF PASS,
+18 of 18 rows of `signoff/tatrom.toml`), which gave the same figures as an
+earlier run of the same circuits on efd66c6. In the read, offset,
 psrr, stability and model testbenches colmux4, conveyor, refmirror and latch are
 simulated from their extracted layouts (capacitance), the sequencer from its
 routed netlist with the extracted capacitance of each net, and bias, the
