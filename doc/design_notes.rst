@@ -237,6 +237,10 @@ where the bench takes the final value, and missed by 5.2% at fs (3.61 against
 the plain 63% time lies within 1 to 5% of the fitted constant at every corner,
 so the turn-off is close to a single pole. These figures come from
 ``signoff sim`` runs of the model bench at tt and fs while it was written.
+Because tau_cv is fitted to the block run's own settling, the row mainly tests
+what the block run leaves out: the wordline and IDLE timing through the row
+decoder and the replica, the real cell turning on behind its wordline, and the
+loading of the whole path. The 63% time gives a second, unfitted constant.
 
 Sense-node capacitance
 ----------------------
