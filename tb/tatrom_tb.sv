@@ -185,6 +185,10 @@ module tatrom_tb;
         end
         repeat (READ_CLOCKS) after_fall();
 
+        // a checking lane that never ran would otherwise leave no failure
+        if (words_checked != reads)
+            fail($sformatf("%0d reads issued, %0d words checked", reads, words_checked));
+
         $display("reads = %0d", reads);
         $display("words_checked = %0d", words_checked);
         $display("unknown_outputs = %0d", unknown_outputs);

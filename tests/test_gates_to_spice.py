@@ -14,6 +14,125 @@ gates_to_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gates_to_spice)
 
 
+# parasitics typed here, in the form that the flow's extraction writes
+SPEF = {
+    "small": """\
+*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 A
+*2 B
+*3 CLK
+*4 Y
+*5 Z
+*6 n1
+*7 n2
+
+*PORTS
+A I
+B I
+CLK I
+Y O
+Z O
+
+*D_NET *1 0.00125
+*CONN
+*P A I
+*I g1:A I
+*CAP
+1 *1 0.00125
+*END
+
+*D_NET *3 0.0031
+*CONN
+*P CLK I
+*I g3:CLK I
+*CAP
+1 *3 0.0031
+*END
+
+*D_NET *6 0.0004
+*CONN
+*I g1:Y O
+*I g3:D I
+*CAP
+1 *6 0.0004
+*END
+
+*D_NET *7 0.0002
+*CONN
+*I g2:A I
+*CAP
+1 *7 0.0002
+*END
+
+*D_NET Z 0
+*CONN
+*P Z O
+*END
+""",
+    "garbled": """\
+*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*C_UNIT 1 PF
+
+*NAME_MAP
+*1 A
+
+*D_NET *1 0.0012x
+*END
+""",
+    "unknown_net": """\
+*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*C_UNIT 1 FF
+
+*NAME_MAP
+*1 A
+*2 count\\[0\\]
+
+*D_NET *1 1.2
+*END
+
+*D_NET *2 0.8
+*END
+""",
+    "open_output": """\
+*SPEF "ieee 1481-1999"
+*DESIGN "open_output"
+*C_UNIT 1 PF
+
+*NAME_MAP
+*1 CLK
+*2 Q
+*3 state\\[0\\]
+
+*D_NET *1 0.002
+*END
+
+*D_NET *2 0.0015
+*END
+
+*D_NET *3 0.0005
+*END
+""",
+}
+
+
+def spef_case(name, folder):
+    path = folder / f"{name}.spef"
+    path.write_text(SPEF[name])
+    return path
+
+
 def run_writer(case, tmp_path, *options):
     output = tmp_path / "out.spice"
     result = subprocess.run(
@@ -95,7 +214,7 @@ def test_bad_netlist_fails(case, message, tmp_path):
 
 
 def test_net_capacitance(tmp_path):
-    result, output = run_writer("gates_small.v", tmp_path, "--spef", str(CASES / "gates_small.spef"))
+    result, output = run_writer("gates_small.v", tmp_path, "--spef", str(spef_case("small", tmp_path)))
     assert result.returncode == 0, result.stderr
     lines = output.read_text().splitlines()
     caps = [line for line in lines if line.startswith("Cw")]
@@ -112,12 +231,13 @@ def test_spef_units_and_escapes(tmp_path):
 
 
 @pytest.mark.parametrize("spef, message", [
-    ("gates_garbled.spef", "unreadable capacitance"),
-    ("gates_unknown_net.spef", "lacks"),
-    ("gates_missing.spef", "No such file"),
+    ("garbled", "unreadable capacitance"),
+    ("unknown_net", "lacks"),
+    ("missing", "No such file"),
 ])
 def test_bad_spef_fails(spef, message, tmp_path):
-    result, output = run_writer("gates_small.v", tmp_path, "--spef", str(CASES / spef))
+    path = spef_case(spef, tmp_path) if spef in SPEF else tmp_path / "missing.spef"
+    result, output = run_writer("gates_small.v", tmp_path, "--spef", str(path))
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
@@ -146,7 +266,7 @@ def test_port_order_must_match(tmp_path):
 
 def test_open_output_gets_own_node(tmp_path):
     result, output = run_writer("gates_open_output.v", tmp_path,
-                                "--spef", str(CASES / "gates_open_output.spef"))
+                                "--spef", str(spef_case("open_output", tmp_path)))
     assert result.returncode == 0, result.stderr
     text = output.read_text()
     assert "Xload CLK VSS VSS VDD VDD load_Y sky130_fd_sc_hd__clkinv_1" in text
