@@ -249,7 +249,9 @@ C_SN taken from the slopes of a read of a 1 and a read of a 0 together came
 out at 64 and 71 fF at ss and sf. At the cold corners the latch reset leaves SN
 0.40 to 0.45 V below its trip on a read of a 0, where the refmirror output
 leaves saturation, so that slope measured the sink and not a capacitance.
-C_SN is now taken from the read of a 1 alone (42 to 55 fF), which is more than
+These slopes come from ``signoff sim`` runs of the model bench at ss and sf
+while it was written. C_SN is now taken from the read of a 1 alone (42 to 55 fF
+over the five corners in ``make model``, ``doc/model.rst``), which is more than
 the 35 fF of the plan because the latch input's Miller capacitance counts
 while SN integrates.
 
@@ -257,7 +259,8 @@ Sequencer timing after routing
 ------------------------------
 
 The first routed sequencer missed setup by 0.95 ns with the slow cold Liberty
-(ss_n40C_1v60, 5% derate). Two causes were found. The falling-edge registers
+(ss_n40C_1v60, 5% derate) in the ``flow`` testbench's command
+(``python3 -m tatrom.flow_timing``) run by hand after the flow. Two causes were found. The falling-edge registers
 (LRST's release toggle, WLEN's off toggle and DOUT) decoded the count and delay
 within the half cycle after a rising edge, and the analog outputs had been given
 1.5 ns from their clock edge, a figure taken from the plan's wordline timing
@@ -269,8 +272,9 @@ the read path settles 3.8 ns after its wordline at fs and 105 C, well before
 LRST falls 7.5 ns after rise 0, and SAE gets 1.8 ns so that Q, 0.28 ns behind
 it at ss, reaches the DOUT register before fall k.
 
-DOUT was then the limit. Its register loaded Q through an enable multiplexer,
-which took 0.70 ns at the slow cold corner on top of a 0.47 ns setup, so Q had to
+DOUT was then the limit. In ``report_checks`` of an OpenROAD session on the
+routed database (ss_n40C_1v60, the platform's RCX rules), its register loaded Q
+through an enable multiplexer, which took 0.70 ns on top of a 0.47 ns setup, so Q had to
 arrive 1.99 ns after rise k, against 1.64 ns for SAE alone. DOUT is now clocked
 through a kit clock gate (an inverter and ``dlclkp_2``) that passes only fall k,
 and the register takes Q straight on its D pin. The clock tree is built on CLK

@@ -118,7 +118,8 @@ module sequencer (
 
     // DOUT register, on a clock gate that passes only fall k. Q comes about
     // 2 ns after rise k at ss, and an enable mux ahead of a falling-edge flop
-    // would cost 0.7 ns of the 2.5 ns before fall k.
+    // would cost 0.7 ns of the 2.5 ns before fall k. The gate is dlclkp_2,
+    // since dlclkp_1's 0.22 ns edge into the four flops slowed DOUT at ss.
     logic clock_n;
     logic dout_clock;
 
