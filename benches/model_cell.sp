@@ -9,7 +9,7 @@ vclamp clamp_source 0 0.3
 rclamp clamp_source vclamp 1k
 ibias ibias 0 10u
 rbias ibias 0 1meg
-xbias ibias vbp vclamp vdd 0 bias
+xbias ibias 0 0 vbp vclamp vdd 0 bias
 
 * column 15 selected, latch in reset
 vhigh high_source 0 {vdd}
@@ -28,7 +28,7 @@ rwl wl_drive wl0 50
 vidle idle_drive 0 pulse(0 {vdd} 3.9n 0.2n 0.2n 20n 40n)
 ridle idle_drive idle 50
 
-xarr wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
+xarr wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off vdd
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd 0 rom_array
 
 * data path; vx, vz and vsink carry no signal

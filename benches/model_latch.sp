@@ -9,7 +9,7 @@ vclamp clamp_source 0 0.3
 rclamp clamp_source vclamp 1k
 ibias ibias 0 10u
 rbias ibias 0 1meg
-xbias ibias vbp vclamp vdd 0 bias
+xbias ibias 0 0 vbp vclamp vdd 0 bias
 
 * column 15 selected, IDLE low
 vhigh high_source 0 {vdd}
@@ -31,7 +31,7 @@ rlrst lrst_drive lrst 50
 vsae sae_drive 0 pulse(0 {vdd} 10.9n 0.2n 0.2n 2.8n 14n)
 rsae sae_drive sae 50
 
-xarr wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
+xarr wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off vdd
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd 0 rom_array
 
 * data path; vz and vsink carry no signal

@@ -10,7 +10,7 @@ vclamp clamp_source 0 0.3
 rclamp clamp_source vclamp 1k
 ibias ibias 0 10u
 rbias ibias 0 1meg
-xbias ibias vbp vclamp vdd 0 bias
+xbias ibias 0 0 vbp vclamp vdd 0 bias
 
 * address 7 (row 1, group 3) held from the previous read
 vhigh high_source 0 {vdd}
@@ -32,8 +32,8 @@ rlrst lrst_drive lrst 50
 vsae sae_drive 0 pulse(0 {vdd} 14.9n 0.2n 0.2n 4.8n 40n)
 rsae sae_drive sae 50
 
-xdec row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 idle vdd 0 row_decoder
-xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdec row0 row1 row2 row3 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 idle rwl vdd 0 row_decoder
+xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd 0 rom_array
 
 * four data paths; vz carries Z3 into SN3 and no signal of its own

@@ -9,7 +9,7 @@ vclamp clamp_source 0 0.3
 rclamp clamp_source vclamp 1k
 ibias ibias 0 10u
 rbias ibias 0 1meg
-xbias ibias vbp vclamp vdd 0 bias
+xbias ibias 0 0 vbp vclamp vdd 0 bias
 
 * address 7 (row 1, group 3)
 vhigh high_source 0 {vdd}
@@ -23,8 +23,8 @@ rrow3 low_source row3 50
 vwlen wlen_drive 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 9.8n 40n)
 rwlen wlen_drive wlen 50
 
-xdec row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 idle vdd 0 row_decoder
-xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdec row0 row1 row2 row3 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 idle rwl vdd 0 row_decoder
+xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd 0 rom_array
 
 * bitlines near the clamp voltage, as during a read

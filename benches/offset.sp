@@ -8,7 +8,7 @@ ibias ibias 0 10u
 rbias ibias 0 1meg
 vclamp clamp 0 0.3
 rclamp clamp vclamp 1k
-xbias ibias vbp vclamp vdd 0 bias
+xbias ibias 0 0 vbp vclamp vdd 0 bias
 
 * read timing at k = 2 with rise 0 at 1 ns
 vsel0 sel0_drive 0 pulse(0 {vdd} 1n 0.2n 0.2n 20n 40n)

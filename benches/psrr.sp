@@ -27,7 +27,7 @@ rwloff low_source wl_off 50
 
 * row 0 from its own driver
 xdriver pa pb wlen wl0 vdd vss wl_driver
-xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
+xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off vdd
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd vss rom_array
 
 * data path, column 5 in group 1, on a bitline with all sixteen drains
@@ -42,7 +42,7 @@ cwq q vss 5f
 xrmux rbl vss vss vss ref_sel sel_off sel_off sel_off rx vss colmux4
 xrconv rx rx rz vclamp vbp vss vdd vss conveyor
 xref rz vdd sn vdd vdd vdd vss refmirror
-xbias ibias vbp vclamp vdd vss bias
+xbias ibias vss vss vbp vclamp vdd vss bias
 
 .control
 set num_threads=1

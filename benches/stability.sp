@@ -26,7 +26,7 @@ rwloff low_source wl_off 50
 * row 0 through a gate resistor, the other rows off
 vwl wl_source 0 {wl_gate}
 rwl wl_source wl0 1k
-xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
+xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off vdd
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd vss rom_array
 
 * data path, column 5 in group 1, on a bitline with all sixteen drains
@@ -45,7 +45,7 @@ cwq q vss 5f
 xrmux rbl vss vss vss ref_sel sel_off sel_off sel_off rx vss colmux4
 xrconv rx rx rz vclamp vbp vss vdd vss conveyor
 xref rz vdd sn vdd vdd vdd vss refmirror
-xbias ibias vbp vclamp vdd vss bias
+xbias ibias vss vss vbp vclamp vdd vss bias
 
 * headroom replicas: kit devices of the tail, the input on XS and the clamp, each held
 * at its conveyor device's terminal voltages, because a drawn conveyor's own devices

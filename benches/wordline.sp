@@ -16,7 +16,7 @@ vlow low_source 0 0
 rwloff low_source wl_off 50
 
 xdriver pa pb wlen wl0 vdd vss wl_driver
-xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
+xarray wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off vdd
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl vdd vss rom_array
 
 * bitlines near the clamp voltage, as during a read

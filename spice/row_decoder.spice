@@ -6,12 +6,19 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0
 .ends rd_inv
 
 * series pull-down twice the inverter's width for an equal fall
-.subckt rd_nand2 A B Y VDD VSS
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt rd_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMNA Y A N1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_nand2
+
+.subckt rd_nor2 A B Y VDD VSS wn=0.84 wp=3.36
+XMPA N1 A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB Y B N1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends rd_nor2
 
 * one predecoded line: and of two literals, driving four wl_driver inputs and the line's wire
 .subckt rd_and2 A B Y VDD VSS
@@ -84,32 +91,46 @@ C15 FAR VSS 0.06f
 X15 VSS FAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends rd_replica_line
 
-.subckt row_decoder ROW0 ROW1 ROW2 ROW3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 IDLE VDD VSS
+.subckt row_decoder ROW0 ROW1 ROW2 ROW3 WLEN PD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 IDLE RWL VDD VSS
+* power-down gate on WLEN, ahead of the 17 drivers
+* Both stages are skewed for WLEN's rise, so that the far end of a wordline rises no
+* later than from the sequencer's buf_4 alone at ss and fs; the fall is slower.
+XPDB PD PD_B VDD VSS rd_inv
+* wide series pull-down, one gate of 8 um on the sequencer's WLEN
+XGATE WLEN PD_B WLEN_N VDD VSS rd_nand2 wn=6.3 wp=1.68
+* 12.6 um pull-up into the 17 NAND3 inputs and the wire, about 50 fF
+XGBUF WLEN_N WLEN_G VDD VSS rd_inv wn=2.52 wp=12.6
+
+* reference wordline, low only in power-down; one cell gate
+XRWL PD RWL VDD VSS rd_inv
+
 XLO ROW0 ROW1 PA0 PA1 PA2 PA3 VDD VSS rd_predecode
 XHI ROW2 ROW3 PB0 PB1 PB2 PB3 VDD VSS rd_predecode
 
 * row r = 4 * high + low
-XW0 PA0 PB0 WLEN WL0 VDD VSS wl_driver
-XW1 PA1 PB0 WLEN WL1 VDD VSS wl_driver
-XW2 PA2 PB0 WLEN WL2 VDD VSS wl_driver
-XW3 PA3 PB0 WLEN WL3 VDD VSS wl_driver
-XW4 PA0 PB1 WLEN WL4 VDD VSS wl_driver
-XW5 PA1 PB1 WLEN WL5 VDD VSS wl_driver
-XW6 PA2 PB1 WLEN WL6 VDD VSS wl_driver
-XW7 PA3 PB1 WLEN WL7 VDD VSS wl_driver
-XW8 PA0 PB2 WLEN WL8 VDD VSS wl_driver
-XW9 PA1 PB2 WLEN WL9 VDD VSS wl_driver
-XW10 PA2 PB2 WLEN WL10 VDD VSS wl_driver
-XW11 PA3 PB2 WLEN WL11 VDD VSS wl_driver
-XW12 PA0 PB3 WLEN WL12 VDD VSS wl_driver
-XW13 PA1 PB3 WLEN WL13 VDD VSS wl_driver
-XW14 PA2 PB3 WLEN WL14 VDD VSS wl_driver
-XW15 PA3 PB3 WLEN WL15 VDD VSS wl_driver
+XW0 PA0 PB0 WLEN_G WL0 VDD VSS wl_driver
+XW1 PA1 PB0 WLEN_G WL1 VDD VSS wl_driver
+XW2 PA2 PB0 WLEN_G WL2 VDD VSS wl_driver
+XW3 PA3 PB0 WLEN_G WL3 VDD VSS wl_driver
+XW4 PA0 PB1 WLEN_G WL4 VDD VSS wl_driver
+XW5 PA1 PB1 WLEN_G WL5 VDD VSS wl_driver
+XW6 PA2 PB1 WLEN_G WL6 VDD VSS wl_driver
+XW7 PA3 PB1 WLEN_G WL7 VDD VSS wl_driver
+XW8 PA0 PB2 WLEN_G WL8 VDD VSS wl_driver
+XW9 PA1 PB2 WLEN_G WL9 VDD VSS wl_driver
+XW10 PA2 PB2 WLEN_G WL10 VDD VSS wl_driver
+XW11 PA3 PB2 WLEN_G WL11 VDD VSS wl_driver
+XW12 PA0 PB3 WLEN_G WL12 VDD VSS wl_driver
+XW13 PA1 PB3 WLEN_G WL13 VDD VSS wl_driver
+XW14 PA2 PB3 WLEN_G WL14 VDD VSS wl_driver
+XW15 PA3 PB3 WLEN_G WL15 VDD VSS wl_driver
 
 * replica row, always selected while WLEN is high
-XWR VDD VDD WLEN WLR VDD VSS wl_driver
+XWR VDD VDD WLEN_G WLR VDD VSS wl_driver
 XLR WLR WLRFAR VSS rd_replica_line
-XIDLE WLRFAR IDLE VDD VSS rd_inv wn=0.84 wp=1.68
+* IDLE held low in power-down; pull-down 1.5x the former inverter's to make up for
+* the added drain, series pull-ups doubled for the same rise, WLRFAR nearest the output
+XIDLE PD WLRFAR IDLE VDD VSS rd_nor2 wn=1.26 wp=3.36
 
 * predecoded lines run the height of the 16 drivers, WLEN as well with its 17 loads
 CwPA0 PA0 VSS 4f
@@ -120,6 +141,8 @@ CwPB0 PB0 VSS 4f
 CwPB1 PB1 VSS 4f
 CwPB2 PB2 VSS 4f
 CwPB3 PB3 VSS 4f
-CwWLEN WLEN VSS 8f
+CwWLEN WLEN_G VSS 8f
+CwPD_B PD_B VSS 1f
+CwRWL RWL VSS 2f
 CwIDLE IDLE VSS 2f
 .ends row_decoder

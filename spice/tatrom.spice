@@ -1,14 +1,15 @@
 * tatrom top level: sequencer, row decoder, array, five sense paths, four latches
 
-.subckt tatrom CLK RST_N READ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 SAE_DLY0 SAE_DLY1 SAE_DLY2 VCLAMP IBIAS DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS
+.subckt tatrom CLK RST_N READ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 SAE_DLY0 SAE_DLY1 SAE_DLY2 PD FT VCLAMP IBIAS DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS
 
 * control
-XSEQ CLK RST_N READ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 SAE_DLY0 SAE_DLY1 SAE_DLY2 Q0 Q1 Q2 Q3
-+ ROW0 ROW1 ROW2 ROW3 CSEL0 CSEL1 CSEL2 CSEL3 WLEN SAE LRST DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS sequencer
-XDEC ROW0 ROW1 ROW2 ROW3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 IDLE VDD VSS row_decoder
+XSEQ CLK RST_N READ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 SAE_DLY0 SAE_DLY1 SAE_DLY2 PD FT Q0 Q1 Q2 Q3
++ ROW0 ROW1 ROW2 ROW3 CSEL0 CSEL1 CSEL2 CSEL3 WLEN SAE LRST WAKE DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS sequencer
+XDEC ROW0 ROW1 ROW2 ROW3 WLEN PD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 IDLE RWL VDD VSS
++ row_decoder
 
 * array
-XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 RBL VDD VSS rom_array
 
 * column muxes, bit b on columns 4b to 4b+3
@@ -18,8 +19,8 @@ XMUX2 BL8 BL9 BL10 BL11 CSEL0 CSEL1 CSEL2 CSEL3 X2 VSS colmux4
 XMUX3 BL12 BL13 BL14 BL15 CSEL0 CSEL1 CSEL2 CSEL3 X3 VSS colmux4
 XMUXR RBL VSS VSS VSS VDD VSS VSS VSS RX VSS colmux4
 
-* conveyors, force and sense joined at the mux output; the reference cell is always
-* on, so its conveyor needs no standing current
+* conveyors, force and sense joined at the mux output; the reference cell is on except
+* in power-down, so its conveyor needs no standing current
 XCV0 X0 X0 SN0 VCLAMP VBP IDLE VDD VSS conveyor
 XCV1 X1 X1 SN1 VCLAMP VBP IDLE VDD VSS conveyor
 XCV2 X2 X2 SN2 VCLAMP VBP IDLE VDD VSS conveyor
@@ -32,7 +33,7 @@ XLAT0 SN0 SAE LRST Q0 VDD VSS latch
 XLAT1 SN1 SAE LRST Q1 VDD VSS latch
 XLAT2 SN2 SAE LRST Q2 VDD VSS latch
 XLAT3 SN3 SAE LRST Q3 VDD VSS latch
-XBIAS IBIAS VBP VCLAMP VDD VSS bias
+XBIAS IBIAS PD WAKE VBP VCLAMP VDD VSS bias
 
 * estimated wire loads between blocks
 CwCSEL0 CSEL0 VSS 6f
@@ -47,6 +48,9 @@ CwWLEN WLEN VSS 4f
 CwSAE SAE VSS 8f
 CwLRST LRST VSS 8f
 CwIDLE IDLE VSS 8f
+CwPD PD VSS 10f
+CwWAKE WAKE VSS 8f
+CwRWL RWL VSS 3f
 CwX0 X0 VSS 2f
 CwX1 X1 VSS 2f
 CwX2 X2 VSS 2f

@@ -96,3 +96,36 @@ def test_full_load_image_is_refused_as_a_read_image(tmp_path):
     result = run_array(ROOT / "tests" / "cases" / "image_all_ones.hex", tmp_path / "full.spice")
     assert result.returncode != 0
     assert "pattern" in result.stderr
+
+
+def subckt_ports(text):
+    line = next(line for line in text.splitlines() if line.startswith(".subckt rom_array "))
+    return line.split()[2:]
+
+
+def reference_gates(text):
+    cells = [line.split() for line in text.splitlines() if line.startswith("Xref")]
+    return {fields[0]: fields[2] for fields in cells}
+
+
+@pytest.mark.parametrize("load_only", [False, True])
+def test_reference_cell_sits_on_its_own_wordline(tmp_path, load_only):
+    output = tmp_path / "array.spice"
+    image = ROOT / "tests" / "cases" / "image_all_ones.hex" if load_only else ROOT / "data" / "image.hex"
+    result = run_array(*(["--load-only"] if load_only else []), image, output)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    ports = subckt_ports(text)
+    assert ports == [f"WL{r}" for r in range(16)] + ["RWL"] + [f"BL{c}" for c in range(16)] + ["RBL", "VDD", "VSS"]
+    gates = reference_gates(text)
+    assert len(gates) == 16
+    assert gates.pop("Xref0") == "RWL"
+    assert set(gates.values()) == {"VSS"}
+
+
+def test_no_cell_gate_is_tied_to_the_supply(tmp_path):
+    output = tmp_path / "array.spice"
+    assert run_array(ROOT / "data" / "image.hex", output).returncode == 0
+    gates = [line.split()[2] for line in output.read_text().splitlines() if line.startswith("X")]
+    assert len(gates) == 16 * 16 + 16
+    assert "VDD" not in gates
