@@ -9,8 +9,9 @@ T {switch on the pin side,
 its drop stays out of VSG} -260 -230 0 0 0.2 0.2 {}
 T {triode, isolates VBP from the pin,
 off in power-down} 200 -320 0 0 0.2 0.2 {}
-T {wake bypass of M2,
-pair for either VBP} 460 -310 0 0 0.2 0.2 {}
+T {wake bypass of M2, a pair for either end
+of VBP's swing, small NMOS keeps
+VBP's junction on VSS small} 460 -330 0 0 0.2 0.2 {}
 T {pulls VBP to VDD in power-down,
 long for low leakage} 780 -420 0 0 0.2 0.2 {}
 T {holds tail gate drive to VDD} 960 -220 0 0 0.2 0.2 {}
@@ -110,7 +111,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l4 lab=PD_B}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -160 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 220 -160 0 0 {name=l6 lab=PD_B}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -160 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l8 lab=WAKE_A}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -13,6 +13,8 @@ T {long and narrow for low standing current
 its offset is nulled on SN during reset} 170 130 0 0 0.25 0.25 {}
 T {low clamp, keeps the sinking
 mirror out of triode} 280 -360 0 0 0.25 0.25 {}
+T {clamp off while SAE is high,
+minimum size} 380 -260 0 0 0.25 0.25 {}
 T {feedback, holds SN against
 30 uA after fall k} 520 -360 0 0 0.25 0.25 {}
 T {output gate, series pull-up at 3x} 840 -360 0 0 0.25 0.25 {}
@@ -71,7 +73,9 @@ N 300 0 540 0 {lab=SN_B}
 N 160 -80 200 -80 {lab=VDD}
 N 160 80 200 80 {lab=VSS}
 N 300 0 300 -120 {lab=SN_B}
-N 340 -150 340 -280 {lab=VDD}
+N 340 -240 340 -280 {lab=VDD}
+N 340 -180 340 -150 {lab=CLAMP_D}
+N 340 -210 380 -210 {lab=VSS}
 N 340 -90 340 -50 {lab=SN}
 N 340 -120 380 -120 {lab=VSS}
 N 580 -280 580 -230 {lab=VDD}
@@ -130,11 +134,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 880 -80 0 0 {name=M14 L=0.15 W=1.26 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 880 80 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 80 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -120 0 0 {name=M17 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -210 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} -140 140 0 0 {name=l1 lab=SN_B}
 C {devices/lab_wire.sym} 240 0 0 0 {name=l2 lab=SN_B}
 C {devices/lab_wire.sym} 580 -140 0 0 {name=l3 lab=FB_P}
 C {devices/lab_wire.sym} 580 140 0 0 {name=l4 lab=FB_N}
 C {devices/lab_wire.sym} 900 -140 0 0 {name=l5 lab=NOR_P}
+C {devices/lab_wire.sym} 340 -165 0 0 {name=l40 lab=CLAMP_D}
 C {devices/lab_pin.sym} -320 380 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} -320 620 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -100 500 0 1 {name=l8 lab=LRST_B}
@@ -167,3 +173,5 @@ C {devices/lab_pin.sym} 940 -200 0 1 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 940 -80 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 940 80 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 1180 80 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 300 -210 0 0 {name=l38 lab=SAE_B}
+C {devices/lab_pin.sym} 380 -210 0 1 {name=l39 lab=VSS}

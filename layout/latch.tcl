@@ -50,7 +50,7 @@ proc strip {x y w} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - $w / 2.0}] [expr {$x + 0.145}] [expr {$y + $w / 2.0}]
 }
 
-set width 9.5
+set width 10.1
 set n_row 1.01
 set n_top 1.22
 set p_bottom 4.55
@@ -96,18 +96,19 @@ device M5 nfet_01v8 0.42 0.15 3.80 $n_row
 device M7 pfet_01v8_lvt 1 0.5 5.20 5.05
 device M8 nfet_01v8 0.42 0.5 5.20 $n_row
 
-# low clamp
+# low clamp, in series with its cut-off on the shared drain diffusion
 device M17 nfet_01v8 0.42 1 6.85 $n_row
+device M18 nfet_01v8 0.42 0.15 7.715 $n_row
 
 # output gate
-device M13 pfet_01v8 1.26 0.15 8.35 5.18
-device M14 pfet_01v8 1.26 0.15 8.79 5.18
-device M16 nfet_01v8 0.42 0.15 8.35 $n_row
-device M15 nfet_01v8 0.42 0.15 8.79 $n_row
+device M13 pfet_01v8 1.26 0.15 8.95 5.18
+device M14 pfet_01v8 1.26 0.15 9.39 5.18
+device M16 nfet_01v8 0.42 0.15 8.95 $n_row
+device M15 nfet_01v8 0.42 0.15 9.39 $n_row
 
 # gate lines and contacts; a long gate narrows to 0.15 um outside its device
 foreach {x pad} [list 0.80 $t_lrst 1.24 $t_sae 2.74 $t_sn_b 5.20 $t_sn \
-        8.35 $t_sae_b 8.79 $t_sn_b] {
+        8.95 $t_sae_b 9.39 $t_sn_b] {
     rect poly [expr {$x - 0.075}] $n_top [expr {$x + 0.075}] $p_bottom
     gate_pad $x $pad 0.15
 }
@@ -121,20 +122,22 @@ rect poly 3.725 $n_top 3.875 [expr {$t_lrst + 0.165}]
 gate_pad 3.80 $t_lrst 0.15
 rect poly 6.775 $n_top 6.925 [expr {$t_sn_b + 0.165}]
 gate_pad 6.85 $t_sn_b 0.15
+rect poly 7.64 $n_top 7.79 [expr {$t_sae_b + 0.165}]
+gate_pad 7.715 $t_sae_b 0.15
 
 # tracks
-track $t_sae_b 1.29 8.55
-track $t_sn_b 2.54 8.99
+track $t_sae_b 1.29 9.15
+track $t_sn_b 2.54 9.59
 track $t_lrst_b 0.35 4.00
 track $t_sn 2.83 6.375
 track $t_lrst 0.60 4.00
 track $t_sae 1.04 2.50
 
 # supply strips
-foreach {x top} {1.02 5.39 2.08 5.39 4.805 5.55 8.13 5.81} {
+foreach {x top} {1.02 5.39 2.08 5.39 4.805 5.55 8.73 5.81} {
     rect metal1 [expr {$x - 0.115}] $top [expr {$x + 0.115}] $rail_top
 }
-foreach x {1.02 2.08 4.805 8.13 9.01} {
+foreach x {1.02 2.08 4.805 8.73 9.61} {
     rect metal1 [expr {$x - 0.115}] 0.48 [expr {$x + 0.115}] 0.80
 }
 
@@ -150,29 +153,29 @@ foreach {x p_y p_w t} [list 0.55 4.97 0.84 $t_lrst_b 1.49 4.97 0.84 $t_sae_b \
     riser $x $n_row $p_y
 }
 
-# clamp source onto SN, clamp drain up to the supply rail
+# clamp source onto SN, cut-off drain up to the supply rail
 strip 6.175 $n_row 0.42
 via1 6.175 $n_row
 via1 6.175 $t_sn
 riser 6.175 $n_row $t_sn
-strip 7.525 $n_row 0.42
-via1 7.525 $n_row
-via1 7.525 6.24
-riser 7.525 $n_row 6.24
+strip 7.935 $n_row 0.42
+via1 7.935 $n_row
+via1 7.935 6.24
+riser 7.935 $n_row 6.24
 
 # output Q from the parallel pull-downs to the series pull-up
-strip 8.57 $n_row 0.42
-via1 8.57 $n_row
-strip 9.04 5.18 1.26
-via1 9.04 5.18
-riser 8.57 $n_row 2.35
-rect metal2 8.44 2.22 9.17 2.48
-riser 9.04 2.35 5.18
+strip 9.17 $n_row 0.42
+via1 9.17 $n_row
+strip 9.64 5.18 1.26
+via1 9.64 5.18
+riser 9.17 $n_row 2.35
+rect metal2 9.04 2.22 9.77 2.48
+riser 9.64 2.35 5.18
 
 # ports in schematic order, then named inner nets
 set index 0
 foreach {name layer x y} [list SN metal1 4.50 $t_sn SAE metal1 1.70 $t_sae \
-        LRST metal1 2.00 $t_lrst Q metal2 8.79 2.35 VDD metal1 4.75 6.42 \
+        LRST metal1 2.00 $t_lrst Q metal2 9.39 2.35 VDD metal1 4.75 6.42 \
         VSS metal1 4.75 0.06] {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
