@@ -10,7 +10,7 @@ its drop stays out of VSG} -260 -230 0 0 0.2 0.2 {}
 T {triode, isolates VBP from the pin,
 off in power-down} 200 -320 0 0 0.2 0.2 {}
 T {wake bypass of M2, a pair for either end
-of VBP's swing, small NMOS keeps
+of VBP's swing, NMOS narrow to keep
 VBP's junction on VSS small} 460 -330 0 0 0.2 0.2 {}
 T {pulls VBP to VDD in power-down,
 long for low leakage} 780 -420 0 0 0.2 0.2 {}
@@ -18,7 +18,9 @@ T {holds tail gate drive to VDD} 960 -220 0 0 0.2 0.2 {}
 T {wire} 1040 -10 0 0 0.2 0.2 {}
 T {about 2 pF, 80 MHz with 1 kohm} 700 160 0 0 0.2 0.2 {}
 T {wire} 980 290 0 0 0.2 0.2 {}
-T {minimum size logic} -200 0 0 0 0.2 0.2 {}
+T {minimum size logic; pull-ups that
+are off in power-down are long,
+for low leakage} -260 -20 0 0 0.2 0.2 {}
 T {series pull-down at 2x} 300 300 0 0 0.2 0.2 {}
 N -300 -440 1120 -440 {lab=}
 N -300 440 1120 440 {lab=}
@@ -111,7 +113,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l4 lab=PD_B}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -160 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 220 -160 0 0 {name=l6 lab=PD_B}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -160 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l8 lab=WAKE_A}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -125,7 +127,7 @@ C {devices/capa.sym} 1020 0 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="c
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l13 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/capa.sym} 960 300 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {sky130_fd_pr/pfet_01v8.sym} -160 120 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -160 120 0 0 {name=M7 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 120 0 1 {name=l14 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -160 240 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 240 0 1 {name=l15 lab=VSS}
@@ -144,7 +146,7 @@ C {devices/lab_pin.sym} 100 20 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 220 60 0 0 {name=l24 lab=PD_B}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l25 lab=PD_B}
 C {devices/lab_wire.sym} 400 110 0 0 {name=l26 lab=WAKE_N}
-C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M13 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 60 0 1 {name=l27 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 520 180 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 180 0 1 {name=l28 lab=VSS}

@@ -1,7 +1,7 @@
 * row decoder: two 2-to-4 static predecoders, 16 wl_driver units and a replica wordline for IDLE
 
-.subckt rd_inv A Y VDD VSS wn=0.42 wp=0.84
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt rd_inv A Y VDD VSS wn=0.42 wp=0.84 lp=0.15
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 l={lp} w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_inv
 
@@ -93,16 +93,18 @@ X15 VSS FAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.12
 
 .subckt row_decoder ROW0 ROW1 ROW2 ROW3 WLEN PD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 IDLE RWL VDD VSS
 * power-down gate on WLEN, ahead of the 17 drivers
+* Pull-ups that are off in power-down are long, for low leakage.
+XPDB PD PD_B VDD VSS rd_inv lp=0.5
+
 * Both stages are skewed for WLEN's rise, so that the far end of a wordline rises no
-* later than from the sequencer's buf_4 alone at ss and fs; the fall is slower.
-XPDB PD PD_B VDD VSS rd_inv
+* later than it did on the sequencer's buf_4 alone, at ss and fs; the fall is slower.
 * wide series pull-down, one gate of 8 um on the sequencer's WLEN
 XGATE WLEN PD_B WLEN_N VDD VSS rd_nand2 wn=6.3 wp=1.68
 * 12.6 um pull-up into the 17 NAND3 inputs and the wire, about 50 fF
 XGBUF WLEN_N WLEN_G VDD VSS rd_inv wn=2.52 wp=12.6
 
 * reference wordline, low only in power-down; one cell gate
-XRWL PD RWL VDD VSS rd_inv
+XRWL PD RWL VDD VSS rd_inv lp=0.5
 
 XLO ROW0 ROW1 PA0 PA1 PA2 PA3 VDD VSS rd_predecode
 XHI ROW2 ROW3 PB0 PB1 PB2 PB3 VDD VSS rd_predecode
