@@ -13,8 +13,8 @@ T {wake bypass of M2, a pair for either end
 of VBP's swing, NMOS narrow to keep
 VBP's junction on VSS small} 460 -330 0 0 0.2 0.2 {}
 T {pulls VBP to VDD in power-down,
-long for low leakage} 780 -420 0 0 0.2 0.2 {}
-T {holds tail gate drive to VDD} 960 -220 0 0 0.2 0.2 {}
+long for low leakage} 620 -420 0 0 0.2 0.2 {}
+T {holds tail gate drive to VDD} 1040 -220 0 0 0.2 0.2 {}
 T {wire} 1040 -10 0 0 0.2 0.2 {}
 T {about 2 pF, 80 MHz with 1 kohm} 700 160 0 0 0.2 0.2 {}
 T {wire} 980 290 0 0 0.2 0.2 {}
