@@ -97,7 +97,8 @@ X15 VSS FAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.12
 XPDB PD PD_B VDD VSS rd_inv lp=0.5
 
 * Both stages are skewed for WLEN's rise, so that the far end of a wordline rises no
-* later than it did on the sequencer's buf_4 alone, at ss and fs; the fall is slower.
+* later than with the 17 drivers on the sequencer's buf_4 directly, at ss and fs. The
+* fall is 0.15 to 0.3 ns slower.
 * wide series pull-down, one gate of 8 um on the sequencer's WLEN
 XGATE WLEN PD_B WLEN_N VDD VSS rd_nand2 wn=6.3 wp=1.68
 * 12.6 um pull-up into the 17 NAND3 inputs and the wire, about 50 fF
@@ -130,8 +131,9 @@ XW15 PA3 PB3 WLEN_G WL15 VDD VSS wl_driver
 * replica row, always selected while WLEN is high
 XWR VDD VDD WLEN_G WLR VDD VSS wl_driver
 XLR WLR WLRFAR VSS rd_replica_line
-* IDLE held low in power-down; pull-down 1.5x the former inverter's to make up for
-* the added drain, series pull-ups doubled for the same rise, WLRFAR nearest the output
+* IDLE held low in power-down. It falls like a 0.84/1.68 inverter's output: the
+* pull-downs are wider for the second drain, the series pull-ups doubled, and WLRFAR
+* switches the pull-up nearest the output.
 XIDLE PD WLRFAR IDLE VDD VSS rd_nor2 wn=1.26 wp=3.36
 
 * predecoded lines run the height of the 16 drivers, WLEN as well with its 17 loads
