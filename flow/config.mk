@@ -32,7 +32,8 @@ export DONT_BUFFER_PORTS = 1
 
 # every legalisation keeps conb_1 padded
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
+export FLOW_DIR
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
 
 # floorplan
@@ -51,8 +52,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export OR_SEED = 7
 export SYNTH_REPEATABLE_BUILD = 1
 
-# the tree is built on CLK alone and balances nothing against the DOUT clock
-# gate, whose four flops it drives directly; the gate's delay only moves the DOUT
-# register's edge later, which Q needs, while every analog control carries the
-# main tree's latency
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -clk_nets CLK
+# the rtl's clock root drives the gated sinks with no tree (flow/pre_cts.tcl),
+# and the DOUT clock gate takes the port's clock and drives its eight latches
+export CTS_ARGS = -repair_clock_nets -no_insertion_delay -clk_nets gated_clock

@@ -9,6 +9,18 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # bench drive, 200 ps edges through 50 ohm
 set_input_transition 0.2 [all_inputs]
 
+# PD is asynchronous. Its synchroniser takes it, and the synchroniser's output
+# into the gated logic is timed as usual. Its other loads (the parked LRST and
+# SAE, the wake-up state) act on a level with no clock.
+set_false_path -from [get_ports PD]
+
+# FT is a strap. The flow works on the registered mode, and the timing bench
+# times the flow-through mode as well by setting flow_through.
+if {![info exists ::flow_through]} {
+    set ::flow_through 0
+}
+set_case_analysis $::flow_through [get_ports FT]
+
 # control inputs change 1 ns after a falling clock edge
 set control_inputs [get_ports {RST_N READ ADDR[*] SAE_DLY[*]}]
 set_input_delay 1.0 -clock CLK -clock_fall $control_inputs
@@ -34,16 +46,30 @@ set_output_delay -max 0.7 -clock CLK [get_ports SAE]
 set_output_delay -max 0.7 -clock CLK -clock_fall -add_delay [get_ports SAE]
 set_output_delay -min 0.0 -clock CLK -add_delay [get_ports SAE]
 
-# DOUT valid within 2.3 ns of fall k, with the pin's load below. The access limit
-# at k = 2 leaves 2.5 ns, and 0.2 ns is kept for the bench's own clock edge, which
-# reaches CLK through 50 ohm with 200 ps of rise.
-set_output_delay -max 2.7 -clock CLK -clock_fall [get_ports {DOUT[*]}]
-set_output_delay -min 0.0 -clock CLK -clock_fall -add_delay [get_ports {DOUT[*]}]
+# Registered DOUT valid within 2.3 ns of fall k, with the pin's load below. The
+# access limit at k = 2 leaves 2.5 ns, and 0.2 ns is kept for the bench's own
+# clock edge, which reaches CLK through 50 ohm with 200 ps of rise. Flow-through
+# DOUT, from Q through the slave latch, must come within 3.8 ns of rise k, 1 ns
+# ahead of the registered budget. The master latches take no part in it.
+if {$::flow_through} {
+    set_output_delay -max 1.2 -clock CLK [get_ports {DOUT[*]}]
+    set_output_delay -min 0.0 -clock CLK -add_delay [get_ports {DOUT[*]}]
+    set_false_path -to [get_pins -hierarchical dout_latch*master/D]
+} else {
+    set_output_delay -max 2.7 -clock CLK -clock_fall [get_ports {DOUT[*]}]
+    set_output_delay -min 0.0 -clock CLK -clock_fall -add_delay [get_ports {DOUT[*]}]
+}
+
+# WAKE only has to fall within the clock after the count ends
+set_output_delay -max 0.0 -clock CLK [get_ports WAKE]
+set_output_delay -min 0.0 -clock CLK -add_delay [get_ports WAKE]
 
 # loads in pF, gate capacitance of the analog inputs and their wires
 set_load 0.040 [get_ports {CSEL[*]}]
-set_load 0.045 [get_ports WLEN]
+# WLEN drives one gate of the row decoder, which buffers it
+set_load 0.010 [get_ports WLEN]
 set_load 0.020 [get_ports {SAE LRST}]
+set_load 0.010 [get_ports WAKE]
 set_load 0.010 [get_ports {ROW[*]}]
 # inv_1 input and 10 fF
 set_load 0.0124 [get_ports {DOUT[*]}]

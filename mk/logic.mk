@@ -10,6 +10,7 @@ logic-bench:
 	@test -n "$$SIGNOFF_DIR" || { echo "logic-bench runs under the sign-off command, which sets SIGNOFF_DIR"; exit 1; }
 	@$(PYTHON) -m tatrom.model params $$SIGNOFF_DIR/model_params.txt > $$SIGNOFF_DIR/model_params.log 2>&1 || { cat $$SIGNOFF_DIR/model_params.log; exit 1; }
 	@$(IVERILOG) -g2012 -Wall -o $$SIGNOFF_DIR/tatrom_tb.vvp $(MODEL_SOURCES) tb/tatrom_tb.sv
-	@$(VVP) -n $$SIGNOFF_DIR/tatrom_tb.vvp +model_params=$$SIGNOFF_DIR/model_params.txt +image=data/image.hex > $$SIGNOFF_DIR/tatrom_tb.log
+	@$(VVP) -n $$SIGNOFF_DIR/tatrom_tb.vvp +model_params=$$SIGNOFF_DIR/model_params.txt +image=data/image.hex \
+	  +wake_clocks=$(WAKE_CLOCKS) > $$SIGNOFF_DIR/tatrom_tb.log
 	@grep -E '^(FAIL|reads|words_checked|unknown_outputs) ' $$SIGNOFF_DIR/tatrom_tb.log | head -40
 	@grep '^failures = ' $$SIGNOFF_DIR/tatrom_tb.log || { cat $$SIGNOFF_DIR/tatrom_tb.log; echo "the logic bench printed no failures"; exit 1; }

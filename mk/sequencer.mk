@@ -6,6 +6,8 @@ VVP ?= vvp
 
 SEQUENCER_RTL := rtl/sequencer.sv
 SEQUENCER_TB := tb/sequencer_tb.sv
+# the bench checks the wake-up count against the rtl's N_WAKE
+WAKE_CLOCKS = $(shell sed -n 's/^ *localparam int N_WAKE = \([0-9][0-9]*\);.*/\1/p' $(SEQUENCER_RTL))
 FLOW_RESULTS ?= build/flow/results/sky130hd/sequencer/base
 
 .PHONY: sequencer logic-rtl logic-gates logic-reset
@@ -28,7 +30,7 @@ build/sequencer/sequencer_tb.vvp: $(SEQUENCER_RTL) $(SEQUENCER_TB)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
 logic-rtl: build/sequencer/sequencer_tb.vvp
-	$(VVP) -n $< > build/sequencer/sequencer_tb.log; status=$$?; cat build/sequencer/sequencer_tb.log; exit $$status
+	$(VVP) -n $< +wake_clocks=$(WAKE_CLOCKS) > build/sequencer/sequencer_tb.log; status=$$?; cat build/sequencer/sequencer_tb.log; exit $$status
 
 # the same bench on the routed netlist, with the kit's functional models
 SEQUENCER_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -39,11 +41,11 @@ build/sequencer/sequencer_gates_tb.vvp: $(FLOW_RESULTS)/6_final.v $(SEQUENCER_TB
 	  $(SEQUENCER_KIT_VERILOG)/primitives.v $(SEQUENCER_KIT_VERILOG)/sky130_fd_sc_hd.v $^
 
 logic-gates: build/sequencer/sequencer_gates_tb.vvp
-	$(VVP) -n $< > build/sequencer/sequencer_gates_tb.log; status=$$?; cat build/sequencer/sequencer_gates_tb.log; exit $$status
+	$(VVP) -n $< +wake_clocks=$(WAKE_CLOCKS) > build/sequencer/sequencer_gates_tb.log; status=$$?; cat build/sequencer/sequencer_gates_tb.log; exit $$status
 
 # reset figure alone: the bench's check count is for a behavioural stand-in of the
 # sense path, not for the model that the logic_bench row asks for. A failing bench
 # still prints its count of unknown outputs, which is the figure, so its exit status
 # is not passed on; a bench that prints no count fails.
 logic-reset: build/sequencer/sequencer_tb.vvp
-	@$(VVP) -n $< > build/sequencer/sequencer_reset.log; grep '^reset_unknowns = ' build/sequencer/sequencer_reset.log || { cat build/sequencer/sequencer_reset.log; echo "the bench printed no reset_unknowns"; exit 1; }
+	@$(VVP) -n $< +wake_clocks=$(WAKE_CLOCKS) > build/sequencer/sequencer_reset.log; grep '^reset_unknowns = ' build/sequencer/sequencer_reset.log || { cat build/sequencer/sequencer_reset.log; echo "the bench printed no reset_unknowns"; exit 1; }

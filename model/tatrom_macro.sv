@@ -6,6 +6,8 @@ module tatrom_macro (
     input  logic       READ,
     input  logic [5:0] ADDR,
     input  logic [2:0] SAE_DLY,
+    input  logic       PD,
+    input  logic       FT,
     output logic [3:0] DOUT
 );
 
@@ -14,12 +16,13 @@ module tatrom_macro (
     logic       wordline_enable;
     logic       sense_enable;
     logic       latch_reset;
+    logic       wake;
     logic [3:0] q;
 
     sequencer control (
-        .CLK(CLK), .RST_N(RST_N), .READ(READ), .ADDR(ADDR), .SAE_DLY(SAE_DLY), .Q(q),
-        .ROW(row), .CSEL(column_select), .WLEN(wordline_enable), .SAE(sense_enable),
-        .LRST(latch_reset), .DOUT(DOUT)
+        .CLK(CLK), .RST_N(RST_N), .READ(READ), .ADDR(ADDR), .SAE_DLY(SAE_DLY), .PD(PD), .FT(FT),
+        .Q(q), .ROW(row), .CSEL(column_select), .WLEN(wordline_enable), .SAE(sense_enable),
+        .LRST(latch_reset), .WAKE(wake), .DOUT(DOUT)
     );
 
     // mask image, a coded cell reads 1
@@ -51,7 +54,9 @@ module tatrom_macro (
             $fatal(1, "tatrom_macro: %s holds %0d words, not 64", path, address);
     end
 
-    // row decoder and replica wordline, timed by the block runs
+    // row decoder and replica wordline, timed by the block runs. PD gates WLEN
+    // at the decoder's input and holds IDLE low, so no cell conducts in
+    // power-down.
     real wordline_rise_ns;
     real wordline_fall_ns;
     real idle_fall_ns;
@@ -64,17 +69,22 @@ module tatrom_macro (
         idle_rise_ns     = 1e9 * tatrom_params::value("t_idle_rise");
     end
 
+    logic decoder_enable;
     logic wordline = 1'b0;
-    logic idle     = 1'b1;
+    logic replica  = 1'b1;
+    logic idle;
 
-    always @(posedge wordline_enable) begin
+    assign decoder_enable = wordline_enable && (PD === 1'b0);
+    assign idle           = replica && (PD === 1'b0);
+
+    always @(posedge decoder_enable) begin
         wordline <= #(wordline_rise_ns) 1'b1;
-        idle     <= #(idle_fall_ns) 1'b0;
+        replica  <= #(idle_fall_ns) 1'b0;
     end
 
-    always @(negedge wordline_enable) begin
+    always @(negedge decoder_enable) begin
         wordline <= #(wordline_fall_ns) 1'b0;
-        idle     <= #(idle_rise_ns) 1'b1;
+        replica  <= #(idle_rise_ns) 1'b1;
     end
 
     // selected cell of each bit: row ROW, column 4b + the selected group

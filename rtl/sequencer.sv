@@ -6,14 +6,93 @@ module sequencer (
     input  logic       READ,
     input  logic [5:0] ADDR,
     input  logic [2:0] SAE_DLY,
+    input  logic       PD,
+    input  logic       FT,
     input  logic [3:0] Q,
     output logic [3:0] ROW,
     output logic [3:0] CSEL,
     output logic       WLEN,
     output logic       SAE,
     output logic       LRST,
+    output logic       WAKE,
     output logic [3:0] DOUT
 );
+
+    localparam int N_WAKE = 16;
+    localparam int WAKE_BITS = $clog2(N_WAKE);
+
+    // power-down synchroniser, on the port's clock. PD sets both flops at once
+    // and RST_N leaves them alone, so even a pulse taken with the clock stopped
+    // ends in a fall synchronised to CLK.
+    logic pd_meta;
+    logic pd_sync;
+
+    always_ff @(posedge CLK or posedge PD) begin
+        if (PD) begin
+            pd_meta <= 1'b1;
+            pd_sync <= 1'b1;
+        end else begin
+            pd_meta <= 1'b0;
+            pd_sync <= pd_meta;
+        end
+    end
+
+    // clock gate at the port, ahead of the tree, so that nothing past it
+    // toggles in power-down. The tree is one clkbuf_16 placed here, and the
+    // flow builds none: two levels of tree behind the gate cost 0.5 ns at ss,
+    // and the gate alone gave its 35 sinks a 0.5 ns edge.
+    logic clock_enable;
+    logic gated_root;
+    logic gated_clock;
+
+    assign clock_enable = !pd_sync;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_4  clock_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(gated_root));
+    sky130_fd_sc_hd__clkbuf_16 clock_root (.A(gated_root), .X(gated_clock));
+`else
+    logic clock_open;
+
+    always_latch begin
+        if (!CLK)
+            clock_open = clock_enable;
+    end
+
+    assign gated_clock = CLK & clock_open;
+`endif
+
+    // the synchronised power-down resets the read state, so that a read cut
+    // by PD leaves the sequencer idle once the clock is back
+    logic run_n;
+
+    assign run_n = RST_N && !pd_sync;
+
+    // wake-up count. PD sets it and only the synchronised fall starts it. RST_N
+    // clears it only while PD is low, so that a reset from power-up never waits
+    // and a reset during power-down leaves the count whole.
+    logic                 waking;
+    logic [WAKE_BITS-1:0] wake_count;
+    logic                 wake_clear;
+    logic                 wake_reset;
+
+    assign wake_clear = !RST_N && !PD;
+    assign wake_reset = wake_clear || pd_sync;
+
+    always_ff @(posedge gated_clock or posedge wake_clear or posedge pd_sync) begin
+        if (wake_clear)
+            waking <= 1'b0;
+        else if (pd_sync)
+            waking <= 1'b1;
+        else if (waking && wake_count == WAKE_BITS'(N_WAKE - 1))
+            waking <= 1'b0;
+    end
+
+    always_ff @(posedge gated_clock or posedge wake_reset) begin
+        if (wake_reset)
+            wake_count <= '0;
+        else if (waking)
+            wake_count <= wake_count + 1'b1;
+    end
 
     logic       busy;
     logic [2:0] count;
@@ -21,7 +100,6 @@ module sequencer (
     logic [3:0] row_q;
     logic [3:0] column_q;
     logic       sense_q;
-    logic [3:0] data_q;
 
     // WLEN and LRST change on both clock edges. Each is the xor of a
     // rising-edge toggle and a falling-edge toggle, and only one of the two
@@ -47,7 +125,7 @@ module sequencer (
     // delay does not leave a cut-off clamp loop 35 ns to drift before the next
     // read, with only 2.5 ns between WLEN's fall and the next rise 0.
     assign last       = last_q;
-    assign start      = READ && (!busy || last);
+    assign start      = READ && !waking && (!busy || last);
     assign next_delay = (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
     assign launch     = start ? (next_delay <= 3'd2)
                               : (busy && !last && delay >= 3'd3 && count == delay - 3'd3);
@@ -68,20 +146,18 @@ module sequencer (
     end
 
     // rising edge
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(posedge gated_clock or negedge run_n) begin
+        if (!run_n) begin
             busy           <= 1'b0;
             count          <= 3'd0;
             delay          <= 3'd1;
             row_q          <= 4'd0;
             column_q       <= 4'b0001;
-            sense_q        <= 1'b0;
             last_q         <= 1'b0;
             release_q      <= 1'b0;
             wordline_on    <= 1'b0;
             restore_toggle <= 1'b0;
         end else begin
-            sense_q   <= release_q;
             last_q    <= busy_next && (count_next == delay_next);
             release_q <= busy_next && (count_next == delay_next - 3'd1);
 
@@ -103,8 +179,8 @@ module sequencer (
     end
 
     // falling edge
-    always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(negedge gated_clock or negedge run_n) begin
+        if (!run_n) begin
             release_toggle <= 1'b0;
             wordline_off   <= 1'b0;
         end else begin
@@ -116,57 +192,96 @@ module sequencer (
         end
     end
 
-    // DOUT register, on a clock gate that passes only fall k. Q comes about
-    // 2 ns after rise k at ss, and an enable mux ahead of a falling-edge flop
-    // would cost 0.7 ns of the 2.5 ns before fall k. The gate is dlclkp_2,
-    // since dlclkp_1's 0.22 ns edge into the four flops slowed DOUT at ss.
-    logic clock_n;
-    logic dout_clock;
+    // DOUT storage, a master and a slave latch per bit on a clock gate of its
+    // own. Q comes about 2 ns after rise k at ss, and an enable mux ahead of a
+    // falling-edge flop would cost 0.7 ns of the 2.5 ns before fall k. With FT
+    // low the gate passes the low phase from fall k, so the pair acts as a
+    // register at fall k. With FT high it passes the high phase from rise k and
+    // the slave takes Q itself, so DOUT follows Q from rise k and holds from fall
+    // k, half a cycle before SAE's fall clears Q. FT only turns the gate's clock
+    // inverter into a buffer and selects the slave's input, which the
+    // registered path does not pass.
+    //
+    // The gate takes the port's clock, not the tree's, because the port gate
+    // and the tree would put 1.2 ns on DOUT at ss. Its enable comes from the
+    // read state, which power-down resets, so DOUT stands still in power-down.
+    logic       dout_source;
+    logic       dout_gate;
+    logic       dout_clock;
+    logic [3:0] master_q;
+    logic [3:0] slave_d;
+
+    assign dout_gate = FT ? release_q : last_q;
+    assign slave_d   = FT ? Q : master_q;
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__clkinv_2 dout_clock_inverter (.A(CLK), .Y(clock_n));
-    sky130_fd_sc_hd__dlclkp_2 dout_clock_gate (.CLK(clock_n), .GATE(last_q), .GCLK(dout_clock));
-`else
-    logic gate_open;
+    sky130_fd_sc_hd__xnor2_1  dout_clock_select (.A(CLK), .B(FT), .Y(dout_source));
+    sky130_fd_sc_hd__dlclkp_2 dout_clock_gate (.CLK(dout_source), .GATE(dout_gate), .GCLK(dout_clock));
 
-    assign clock_n = ~CLK;
+    for (genvar index = 0; index < 4; index++) begin : dout_latch
+        sky130_fd_sc_hd__dlrtn_1 master (.D(Q[index]), .GATE_N(dout_clock), .RESET_B(RST_N), .Q(master_q[index]));
+        sky130_fd_sc_hd__dlrtp_1 slave (.D(slave_d[index]), .GATE(dout_clock), .RESET_B(RST_N), .Q(DOUT[index]));
+    end
+`else
+    logic dout_open;
+
+    assign dout_source = ~(CLK ^ FT);
 
     always_latch begin
-        if (!clock_n)
-            gate_open = last_q;
+        if (!dout_source)
+            dout_open = dout_gate;
     end
 
-    assign dout_clock = clock_n & gate_open;
+    assign dout_clock = dout_source & dout_open;
+
+    always_latch begin
+        if (!RST_N)
+            master_q = 4'd0;
+        else if (!dout_clock)
+            master_q = Q;
+    end
+
+    always_latch begin
+        if (!RST_N)
+            DOUT = 4'd0;
+        else if (dout_clock)
+            DOUT = slave_d;
+    end
 `endif
 
-    always_ff @(posedge dout_clock or negedge RST_N) begin
-        if (!RST_N)
-            data_q <= 4'd0;
+    always_ff @(posedge gated_clock or negedge run_n) begin
+        if (!run_n)
+            sense_q <= 1'b0;
         else
-            data_q <= Q;
+            sense_q <= release_q;
     end
 
-    logic wordline_enable;
     logic latch_reset;
 
-    assign wordline_enable = wordline_on ^ wordline_off;
-    assign latch_reset     = ~(release_toggle ^ restore_toggle);
-    assign ROW             = row_q;
-    assign DOUT            = data_q;
+    assign latch_reset = ~(release_toggle ^ restore_toggle);
+    assign ROW         = row_q;
 
-    // output drivers
+    // output drivers. PD parks each latch regenerated (LRST low, SAE high)
+    // through the driver cells themselves, and WLEN is gated in the decoder,
+    // so no timed output gains a stage. SAE's nand2b is as fast as the buffer
+    // it replaced, where an or2 took 0.9 ns at ss.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__buf_4 wlen_driver (.A(wordline_enable), .X(WLEN));
-    sky130_fd_sc_hd__buf_2 sae_driver  (.A(sense_q), .X(SAE));
-    sky130_fd_sc_hd__buf_2 lrst_driver (.A(latch_reset), .X(LRST));
+    logic pd_n;
+
+    sky130_fd_sc_hd__clkinv_1 pd_inverter (.A(PD), .Y(pd_n));
+    sky130_fd_sc_hd__xor2_2  wlen_driver (.A(wordline_on), .B(wordline_off), .X(WLEN));
+    sky130_fd_sc_hd__nand2b_4 sae_driver (.A_N(sense_q), .B(pd_n), .Y(SAE));
+    sky130_fd_sc_hd__and2b_4 lrst_driver (.A_N(PD), .B(latch_reset), .X(LRST));
+    sky130_fd_sc_hd__buf_2   wake_driver (.A(waking), .X(WAKE));
 
     for (genvar column = 0; column < 4; column++) begin : csel_driver
-        sky130_fd_sc_hd__buf_2 driver (.A(column_q[column]), .X(CSEL[column]));
+        sky130_fd_sc_hd__buf_4 driver (.A(column_q[column]), .X(CSEL[column]));
     end
 `else
-    assign WLEN = wordline_enable;
-    assign SAE  = sense_q;
-    assign LRST = latch_reset;
+    assign WLEN = wordline_on ^ wordline_off;
+    assign SAE  = sense_q | PD;
+    assign LRST = latch_reset & ~PD;
+    assign WAKE = waking;
     assign CSEL = column_q;
 `endif
 

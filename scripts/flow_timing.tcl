@@ -1,4 +1,4 @@
-foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_RCX_RULES FLOW_SPEF} {
+foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_RCX_RULES FLOW_SPEF FLOW_THROUGH} {
     if {![info exists ::env($name)]} {
         error "$name is not set"
     }
@@ -13,7 +13,12 @@ foreach name {FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_RCX_RULES} {
 read_liberty $::env(FLOW_LIBERTY)
 read_db $::env(FLOW_ODB)
 
-# the constraints as the flow read them after the clock tree, derates included
+# the constraints as the flow read them after the clock tree, derates included,
+# in the mode that the FT strap selects
+if {$::env(FLOW_THROUGH) ni {0 1}} {
+    error "FLOW_THROUGH is $::env(FLOW_THROUGH), not 0 or 1"
+}
+set ::flow_through $::env(FLOW_THROUGH)
 set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 

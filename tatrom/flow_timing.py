@@ -21,6 +21,9 @@ CORNERS = (
     ("ff_cold", "sky130_fd_sc_hd__ff_n40C_1v95.lib", "fast"),
 )
 
+# DOUT's two modes, set by the FT strap
+MODES = (("registered", "0", ""), ("flow_through", "1", "_flow_through"))
+
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 VIOLATION_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
@@ -91,8 +94,9 @@ def count_drc_entries(text):
     return sum(1 for line in text.splitlines() if line.startswith("violation type:"))
 
 
-def run_corner(corner, liberty, args, folder):
-    spef = Path(folder) / f"{corner}.spef"
+def run_corner(corner, liberty, args, folder, mode="registered", flow_through="0"):
+    name = corner if mode == "registered" else f"{corner}_{mode}"
+    spef = Path(folder) / f"{name}.spef"
     env = {
         **os.environ,
         "FLOW_LIBERTY": str(liberty),
@@ -100,6 +104,7 @@ def run_corner(corner, liberty, args, folder):
         "FLOW_SDC": str(args.sdc),
         "FLOW_RCX_RULES": str(args.rcx_rules),
         "FLOW_SPEF": str(spef),
+        "FLOW_THROUGH": flow_through,
     }
     command = [args.openroad, "-no_init", "-exit", "-threads", "1", str(args.script)]
     try:
@@ -109,14 +114,14 @@ def run_corner(corner, liberty, args, folder):
     text = result.stdout + result.stderr
     if args.log_dir:
         args.log_dir.mkdir(parents=True, exist_ok=True)
-        (args.log_dir / f"{corner}.log").write_text(text)
+        (args.log_dir / f"{name}.log").write_text(text)
     if result.returncode != 0 or "[ERROR" in text:
         tail = "\n".join(text.splitlines()[-20:])
-        raise FlowError(f"openroad at {corner} failed (exit {result.returncode}):\n{tail}")
+        raise FlowError(f"openroad at {name} failed (exit {result.returncode}):\n{tail}")
     # a constraint that names nothing, or a net the extractor skips, makes every figure suspect
     warnings = re.findall(r"^\[WARNING (?:STA|RCX)-.*$", text, re.MULTILINE)
     if warnings:
-        raise FlowError(f"openroad at {corner} warned:\n" + "\n".join(warnings))
+        raise FlowError(f"openroad at {name} warned:\n" + "\n".join(warnings))
     return text
 
 
@@ -129,19 +134,21 @@ def figures(args):
     setup = []
     hold = []
     with tempfile.TemporaryDirectory() as folder:
-        for corner, liberty_name, role in CORNERS:
-            text = run_corner(corner, args.liberty_dir / liberty_name, args, folder)
-            slacks = parse_slacks(text, f"openroad at {corner}")
-            unloaded = set(re.findall(r"^unloaded output (\S+)$", text, re.MULTILINE))
-            unannotated = [name for name in parse_unannotated(text, f"openroad at {corner}")
-                           if name.replace("\\", "") not in unloaded]
-            if unannotated:
-                raise FlowError(f"{corner}: no parasitics on {', '.join(unannotated)}")
-            if role == "slow":
-                setup.append(slacks["max"])
-            hold.append(slacks["min"])
-            lines.append(f"setup_slack_{corner}_ns = {slacks['max']:.4f}")
-            lines.append(f"hold_slack_{corner}_ns = {slacks['min']:.4f}")
+        for mode, flow_through, suffix in MODES:
+            for corner, liberty_name, role in CORNERS:
+                text = run_corner(corner, args.liberty_dir / liberty_name, args, folder, mode, flow_through)
+                source = f"openroad at {corner}{suffix}"
+                slacks = parse_slacks(text, source)
+                unloaded = set(re.findall(r"^unloaded output (\S+)$", text, re.MULTILINE))
+                unannotated = [name for name in parse_unannotated(text, source)
+                               if name.replace("\\", "") not in unloaded]
+                if unannotated:
+                    raise FlowError(f"{corner}{suffix}: no parasitics on {', '.join(unannotated)}")
+                if role == "slow":
+                    setup.append(slacks["max"])
+                hold.append(slacks["min"])
+                lines.append(f"setup_slack_{corner}{suffix}_ns = {slacks['max']:.4f}")
+                lines.append(f"hold_slack_{corner}{suffix}_ns = {slacks['min']:.4f}")
 
     # the router's last count and its report should agree; take the larger if not
     logged = parse_route_violations(read_text(args.route_log), str(args.route_log))

@@ -11,11 +11,21 @@ module tatrom_tb;
     logic       READ;
     logic [5:0] ADDR;
     logic [2:0] SAE_DLY;
+    logic       PD;
+    logic       FT;
     logic [3:0] DOUT;
 
     tatrom_macro dut (
-        .CLK(CLK), .RST_N(RST_N), .READ(READ), .ADDR(ADDR), .SAE_DLY(SAE_DLY), .DOUT(DOUT)
+        .CLK(CLK), .RST_N(RST_N), .READ(READ), .ADDR(ADDR), .SAE_DLY(SAE_DLY), .PD(PD), .FT(FT),
+        .DOUT(DOUT)
     );
+
+    int wake_clocks;
+
+    initial begin
+        if (!$value$plusargs("wake_clocks=%d", wake_clocks) || wake_clocks < 1)
+            $fatal(1, "tatrom_tb: no +wake_clocks=N, the rtl's N_WAKE");
+    end
 
     int failures = 0;
     int reads = 0;
@@ -56,16 +66,32 @@ module tatrom_tb;
             $fatal(1, "tatrom_tb: %s holds %0d words", path, count);
     end
 
-    // 200 MHz clock
+    // 200 MHz clock, stopped while clock_run is low
+    bit clock_run = 1;
+
     initial begin
         CLK = 1'b0;
         #(CLOCK_START);
-        forever #2.5 CLK = ~CLK;
+        forever #2.5 if (clock_run) CLK = ~CLK;
     end
 
-    // sense enable pulses, one for every read that is not cut by reset
+    // sense enable pulses, one for every read that is not cut by reset or PD;
+    // the latches are parked by SAE in power-down, which is no read
     int sense_pulses = 0;
-    always @(posedge dut.sense_enable) sense_pulses++;
+    always @(posedge dut.sense_enable) if (PD === 1'b0) sense_pulses++;
+
+    // no read may meet the bias while it wakes
+    always @(posedge dut.sense_enable)
+        if (PD === 1'b0 && dut.wake !== 1'b0)
+            fail("sense enable while the bias wakes");
+
+    // unknown levels on DOUT, at any time outside a flow-through read
+    bit flow_window = 0;
+    always @(DOUT)
+        if ($isunknown(DOUT) && !flow_window && $realtime > CLOCK_START) begin
+            unknown_outputs++;
+            fail($sformatf("DOUT %b", DOUT));
+        end
 
     // DOUT holds the last word until the next read's fall k
     logic [3:0] expected = 4'd0;
@@ -95,13 +121,29 @@ module tatrom_tb;
     for (genvar lane = 0; lane < 2; lane++) begin : checking
         int pulses;
 
+        // registered DOUT holds the last word until fall k; flow-through DOUT
+        // holds it until rise k and shows the new word by fall k
         always @(issued) if (issued % 2 == lane) begin
             @(posedge CLK);
             pulses = sense_pulses;
-            #(5.0 * checked_k[lane] + 2.5 - 0.3);
-            if (DOUT !== held[lane])
-                fail($sformatf("DOUT %b before its edge, read of %0d held %b",
-                               DOUT, checked_address[lane], held[lane]));
+            if (FT === 1'b1) begin
+                #(5.0 * checked_k[lane] - 0.3);
+                if (DOUT !== held[lane])
+                    fail($sformatf("DOUT %b before rise k, read of %0d held %b",
+                                   DOUT, checked_address[lane], held[lane]));
+                flow_window = 1;
+                #2.8;
+                flow_window = 0;
+                if (DOUT !== reference[checked_address[lane]])
+                    fail($sformatf("flow-through read of %0d at k = %0d gave %b at fall k, image %b",
+                                   checked_address[lane], checked_k[lane], DOUT,
+                                   reference[checked_address[lane]]));
+            end else begin
+                #(5.0 * checked_k[lane] + 2.5 - 0.3);
+                if (DOUT !== held[lane])
+                    fail($sformatf("DOUT %b before its edge, read of %0d held %b",
+                                   DOUT, checked_address[lane], held[lane]));
+            end
             #1.8;
             words_checked++;
             if ($isunknown(DOUT))
@@ -161,10 +203,63 @@ module tatrom_tb;
             fail($sformatf("DOUT %b after reset", DOUT));
     endtask
 
+    // the sense pulses and DOUT over a stretch in which every READ must be ignored
+    int         quiet_pulses;
+    logic [3:0] quiet_dout;
+
+    task automatic begin_quiet();
+        quiet_pulses = sense_pulses;
+        quiet_dout = DOUT;
+    endtask
+
+    task automatic end_quiet(input string what);
+        if (sense_pulses != quiet_pulses)
+            fail($sformatf("%0d sense pulses %s", sense_pulses - quiet_pulses, what));
+        if (DOUT !== quiet_dout)
+            fail($sformatf("DOUT %b, held %b, %s", DOUT, quiet_dout, what));
+    endtask
+
+    // READ for one clock, which must be ignored
+    task automatic ignored_read(input logic [5:0] address);
+        after_fall();
+        READ = 1'b1;
+        ADDR = address;
+        SAE_DLY = 3'd2;
+        after_fall();
+        READ = 1'b0;
+        ADDR = ~address;
+    endtask
+
+    // after PD's fall, READ every clock through the wake-up count, then a read
+    // at the first edge that may take it. The count starts at the second
+    // rising edge after the fall and the clock gate's edge follows.
+    task automatic wake_and_read(input logic [5:0] address);
+        begin_quiet();
+        after_fall();
+        READ = 1'b1;
+        ADDR = ~address;
+        SAE_DLY = 3'd2;
+        repeat (wake_clocks + 1) after_fall();
+        end_quiet("through the wake-up count");
+        expected_word(address);
+    endtask
+
+    // the accepted read that ends wake_and_read, READ having been high
+    task automatic expected_word(input logic [5:0] address);
+        ADDR = address;
+        reads++;
+        check_read(address, 2);
+        after_fall();
+        READ = 1'b0;
+        repeat (READ_CLOCKS - 1) after_fall();
+    endtask
+
     initial begin
         logic [2:0] delays [4];
 
         delays = '{3'd0, 3'd1, 3'd6, 3'd7};
+        PD = 1'b0;
+        FT = 1'b0;
         READ = 1'b0;
         ADDR = 6'd0;
         SAE_DLY = 3'd0;
@@ -183,6 +278,90 @@ module tatrom_tb;
                     read_cut_by_reset(6'(address + 1), delays[set]);
             end
         end
+        repeat (READ_CLOCKS) after_fall();
+
+        // flow-through: every word at k = 1 and 2
+        FT = 1'b1;
+        for (int set = 0; set < 2; set++) begin
+            for (int n = 0; n < 64; n++)
+                read_word(6'(n * 29 + set * 7), 3'(set + 1), (n % 5) == 2);
+        end
+        repeat (READ_CLOCKS) after_fall();
+
+        // PD from idle with the clock running, READ while it is high, and the
+        // wake-up count, in each DOUT mode
+        for (int mode = 0; mode < 2; mode++) begin
+            FT = 1'(mode);
+            after_fall();
+            PD = 1'b1;
+            begin_quiet();
+            repeat (2) after_fall();
+            ignored_read(6'd11);
+            repeat (3) after_fall();
+            end_quiet("while PD is high");
+            PD = 1'b0;
+            wake_and_read(6'(23 + mode));
+        end
+
+        // PD in the middle of a read of each mode: the word is unspecified but
+        // known, DOUT then holds it, and the first read after the count is whole
+        for (int mode = 0; mode < 2; mode++) begin
+            logic [3:0] cut;
+
+            FT = 1'(mode);
+            after_fall();
+            READ = 1'b1;
+            ADDR = 6'd45;
+            SAE_DLY = 3'd1;
+            after_fall();
+            READ = 1'b0;
+            if (mode == 0) begin
+                #1;
+            end else begin
+                @(posedge CLK);
+                #1;
+            end
+            PD = 1'b1;
+            repeat (2) after_fall();
+            cut = DOUT;
+            if ($isunknown(cut))
+                unknown_outputs++;
+            begin_quiet();
+            repeat (2) after_fall();
+            PD = 1'b0;
+            end_quiet("after a read cut by PD");
+            expected = DOUT;
+            wake_and_read(6'(50 + mode));
+        end
+        FT = 1'b0;
+
+        // a PD pulse wholly within a stopped clock, then READ at once
+        after_fall();
+        clock_run = 0;
+        begin_quiet();
+        #3;
+        PD = 1'b1;
+        #10;
+        PD = 1'b0;
+        #5.5;
+        clock_run = 1;
+        end_quiet("with the clock stopped");
+        wake_and_read(6'd58);
+
+        // RST_N during power-down clears DOUT and leaves the count whole
+        after_fall();
+        PD = 1'b1;
+        repeat (2) after_fall();
+        RST_N = 1'b0;
+        #0.1;
+        if (DOUT !== 4'd0)
+            fail($sformatf("DOUT %b at RST_N in power-down", DOUT));
+        expected = 4'd0;
+        after_fall();
+        RST_N = 1'b1;
+        repeat (2) after_fall();
+        PD = 1'b0;
+        wake_and_read(6'd6);
         repeat (READ_CLOCKS) after_fall();
 
         // a checking lane that never ran would otherwise leave no failure

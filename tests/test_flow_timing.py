@@ -73,8 +73,30 @@ def test_command_known_answer(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert figures["setup_slack_ns"] == "-0.9509"
     assert figures["setup_slack_ss_hot_ns"] == "-0.6470"
-    assert figures["hold_slack_ns"] == "0.2940"
+    assert figures["setup_slack_ss_hot_flow_through_ns"] == "-0.7120"
+    assert figures["hold_slack_ff_cold_ns"] == "0.2940"
+    assert figures["hold_slack_ff_cold_flow_through_ns"] == "0.2510"
+    assert figures["hold_slack_ns"] == "0.2510"
     assert figures["route_violations"] == "1"
+
+
+def test_command_takes_the_worse_mode_in_either_order(tmp_path):
+    # here flow-through is the worse setup and registered the worse hold,
+    # the other way round from the known answer above
+    fake = tmp_path / "openroad"
+    fake.write_text(
+        "#!/bin/sh\n"
+        f"if [ \"$FLOW_THROUGH\" = 1 ]; then sed 's/-0.9509/-1.2500/' {CASES / 'flow_corner.log'}; "
+        f"else sed 's/0.3710/0.1000/' {CASES / 'flow_corner.log'}; fi\n"
+    )
+    fake.chmod(0o755)
+    result = run_command(tmp_path, "--openroad", str(fake))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["setup_slack_ns"] == "-1.2500"
+    assert figures["setup_slack_ss_cold_ns"] == "-0.9509"
+    assert figures["hold_slack_ns"] == "0.1000"
+    assert figures["hold_slack_ss_cold_flow_through_ns"] == "0.3710"
 
 
 def test_command_missing_database_fails(tmp_path):

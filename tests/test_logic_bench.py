@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MODEL = ["model/tatrom_params.sv", "model/tatrom_path.sv"]
 TOP = ["model/tatrom_macro.sv", "tb/tatrom_tb.sv"]
+WAKE_CLOCKS = re.search(r"^ *localparam int N_WAKE = (\d+);", (ROOT / "rtl/sequencer.sv").read_text(),
+                        re.MULTILINE).group(1)
 
 
 def run_bench(tmp_path, sequencer, params=CASES / "model_params_tt.txt", image=ROOT / "data/image.hex"):
@@ -16,17 +18,19 @@ def run_bench(tmp_path, sequencer, params=CASES / "model_params_tt.txt", image=R
     sources = [str(ROOT / name) for name in MODEL] + [str(sequencer)] + [str(ROOT / name) for name in TOP]
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *sources], check=True,
                    capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}", f"+image={image}"],
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}", f"+image={image}",
+                             f"+wake_clocks={WAKE_CLOCKS}"],
                             capture_output=True, text=True, timeout=300)
     figures = dict(re.findall(r"^([a-z_]+) = (\d+)$", result.stdout, re.MULTILINE))
     return result, {name: int(value) for name, value in figures.items()}
 
 
 def test_every_word_read_at_each_delay(tmp_path):
+    # 256 registered reads, 128 flow-through, and the six reads after a wake-up
     result, figures = run_bench(tmp_path, ROOT / "rtl/sequencer.sv")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["reads"] == 256
-    assert figures["words_checked"] == 256
+    assert figures["reads"] == 390
+    assert figures["words_checked"] == 390
     assert figures["unknown_outputs"] == 0
     assert figures["failures"] == 0
 

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_VERILOG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+WAKE_CLOCKS = re.search(r"^ *localparam int N_WAKE = (\d+);", (ROOT / "rtl/sequencer.sv").read_text(),
+                        re.MULTILINE).group(1)
 
 
 def run_bench(tmp_path, sources, defines=()):
@@ -20,7 +23,7 @@ def run_bench(tmp_path, sources, defines=()):
     assert build.returncode == 0, build.stdout + build.stderr
 
     run = subprocess.run(
-        ["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True, timeout=300,
+        ["vvp", "-n", str(image), f"+wake_clocks={WAKE_CLOCKS}"], cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
     lines = run.stdout.strip().splitlines()
     assert run.returncode == 0, run.stdout + run.stderr
