@@ -14,12 +14,19 @@ set_input_transition 0.2 [all_inputs]
 # SAE, the wake-up state) act on a level with no clock.
 set_false_path -from [get_ports PD]
 
-# FT is a strap. The flow works on the registered mode, and the timing bench
-# times the flow-through mode as well by setting flow_through.
-if {![info exists ::flow_through]} {
-    set ::flow_through 0
+# FT is a strap. The timing bench sets flow_through to time each mode. The flow
+# fixes only the DOUT clock's sense and leaves FT free in the logic, so that it
+# repairs the paths of both modes.
+if {[info exists ::flow_through]} {
+    set_case_analysis $::flow_through [get_ports FT]
+} else {
+    set_case_analysis 0 [get_pins dout_clock_select/B]
 }
-set_case_analysis $::flow_through [get_ports FT]
+set flow_through_mode [expr {[info exists ::flow_through] && $::flow_through}]
+
+# While RST_N is low the read state holds the DOUT clock gate shut, so the DOUT
+# latches see no gate edge within a cycle of RST_N's release
+set_false_path -from [get_ports RST_N] -to [get_pins -hierarchical dout_latch*/RESET_B]
 
 # control inputs change 1 ns after a falling clock edge
 set control_inputs [get_ports {RST_N READ ADDR[*] SAE_DLY[*]}]
@@ -51,7 +58,7 @@ set_output_delay -min 0.0 -clock CLK -add_delay [get_ports SAE]
 # clock edge, which reaches CLK through 50 ohm with 200 ps of rise. Flow-through
 # DOUT, from Q through the slave latch, must come within 3.8 ns of rise k, 1 ns
 # ahead of the registered budget. The master latches take no part in it.
-if {$::flow_through} {
+if {$flow_through_mode} {
     set_output_delay -max 1.2 -clock CLK [get_ports {DOUT[*]}]
     set_output_delay -min 0.0 -clock CLK -add_delay [get_ports {DOUT[*]}]
     set_false_path -to [get_pins -hierarchical dout_latch*master/D]

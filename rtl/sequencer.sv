@@ -40,16 +40,19 @@ module sequencer (
     // clock gate at the port, ahead of the tree, so that nothing past it
     // toggles in power-down. The tree is one clkbuf_16 placed here, and the
     // flow builds none: two levels of tree behind the gate cost 0.5 ns at ss,
-    // and the gate alone gave its 35 sinks a 0.5 ns edge.
+    // and the gate alone gave its 35 sinks a 0.5 ns edge. The registers that
+    // drive SAE, LRST and WLEN take the gate's own output (early_clock), 0.35 ns
+    // ahead of the buffer's at ss; their inputs come from the later clock, so
+    // the skew only helps their hold.
     logic clock_enable;
-    logic gated_root;
+    logic early_clock;
     logic gated_clock;
 
     assign clock_enable = !pd_sync;
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_4  clock_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(gated_root));
-    sky130_fd_sc_hd__clkbuf_16 clock_root (.A(gated_root), .X(gated_clock));
+    sky130_fd_sc_hd__dlclkp_4  clock_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(early_clock));
+    sky130_fd_sc_hd__clkbuf_16 clock_root (.A(early_clock), .X(gated_clock));
 `else
     logic clock_open;
 
@@ -58,7 +61,8 @@ module sequencer (
             clock_open = clock_enable;
     end
 
-    assign gated_clock = CLK & clock_open;
+    assign early_clock = CLK & clock_open;
+    assign gated_clock = early_clock;
 `endif
 
     // the synchronised power-down resets the read state, so that a read cut
@@ -98,7 +102,8 @@ module sequencer (
     logic [2:0] count;
     logic [2:0] delay;
     logic [3:0] row_q;
-    logic [3:0] column_q;
+    logic [3:0] column_q;     // bit 0 inverted, so that reset is all zeros
+    logic [3:0] column_select;
     logic       sense_q;
 
     // WLEN and LRST change on both clock edges. Each is the xor of a
@@ -118,8 +123,11 @@ module sequencer (
     logic       busy_next;
     logic [2:0] count_next;
     logic [2:0] delay_next;
+    logic       last_next;
+    logic       release_next;
     logic       last_q;
     logic       release_q;
+    logic       dout_gate;
 
     // The wordline rises two cycles ahead of SAE at every delay, so a long
     // delay does not leave a cut-off clamp loop 35 ns to drift before the next
@@ -129,6 +137,9 @@ module sequencer (
     assign next_delay = (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
     assign launch     = start ? (next_delay <= 3'd2)
                               : (busy && !last && delay >= 3'd3 && count == delay - 3'd3);
+
+    assign last_next    = busy_next && (count_next == delay_next);
+    assign release_next = busy_next && (count_next == delay_next - 3'd1);
 
     always_comb begin
         busy_next  = busy;
@@ -152,20 +163,18 @@ module sequencer (
             count          <= 3'd0;
             delay          <= 3'd1;
             row_q          <= 4'd0;
-            column_q       <= 4'b0001;
+            column_q       <= 4'b0000;
             last_q         <= 1'b0;
             release_q      <= 1'b0;
-            wordline_on    <= 1'b0;
-            restore_toggle <= 1'b0;
+            dout_gate      <= 1'b0;
         end else begin
-            last_q    <= busy_next && (count_next == delay_next);
-            release_q <= busy_next && (count_next == delay_next - 3'd1);
+            last_q    <= last_next;
+            release_q <= release_next;
 
-            if (last)
-                restore_toggle <= ~restore_toggle;
-
-            if (launch)
-                wordline_on <= ~wordline_on;
+            // the DOUT gate opens on fall k, or on rise k with FT high; its
+            // enable has a register of its own because a mux after last_q
+            // missed the gate's setup at ss
+            dout_gate <= FT ? release_next : last_next;
 
             busy  <= busy_next;
             count <= count_next;
@@ -173,13 +182,30 @@ module sequencer (
 
             if (start) begin
                 row_q    <= ADDR[5:2];
-                column_q <= 4'b0001 << ADDR[1:0];
+                column_q <= (4'b0001 << ADDR[1:0]) ^ 4'b0001;
             end
         end
     end
 
+    // output toggles and sense, on the early clock
+    always_ff @(posedge early_clock or negedge run_n) begin
+        if (!run_n) begin
+            wordline_on    <= 1'b0;
+            restore_toggle <= 1'b0;
+            sense_q        <= 1'b0;
+        end else begin
+            if (last)
+                restore_toggle <= ~restore_toggle;
+
+            if (launch)
+                wordline_on <= ~wordline_on;
+
+            sense_q <= release_q;
+        end
+    end
+
     // falling edge
-    always_ff @(negedge gated_clock or negedge run_n) begin
+    always_ff @(negedge early_clock or negedge run_n) begin
         if (!run_n) begin
             release_toggle <= 1'b0;
             wordline_off   <= 1'b0;
@@ -206,12 +232,10 @@ module sequencer (
     // and the tree would put 1.2 ns on DOUT at ss. Its enable comes from the
     // read state, which power-down resets, so DOUT stands still in power-down.
     logic       dout_source;
-    logic       dout_gate;
     logic       dout_clock;
     logic [3:0] master_q;
     logic [3:0] slave_d;
 
-    assign dout_gate = FT ? release_q : last_q;
     assign slave_d   = FT ? Q : master_q;
 
 `ifdef SYNTHESIS
@@ -249,17 +273,11 @@ module sequencer (
     end
 `endif
 
-    always_ff @(posedge gated_clock or negedge run_n) begin
-        if (!run_n)
-            sense_q <= 1'b0;
-        else
-            sense_q <= release_q;
-    end
-
     logic latch_reset;
 
     assign latch_reset = ~(release_toggle ^ restore_toggle);
-    assign ROW         = row_q;
+    assign ROW           = row_q;
+    assign column_select = column_q ^ 4'b0001;
 
     // output drivers. PD parks each latch regenerated (LRST low, SAE high)
     // through the driver cells themselves, and WLEN is gated in the decoder,
@@ -274,7 +292,11 @@ module sequencer (
     sky130_fd_sc_hd__and2b_4 lrst_driver (.A_N(PD), .B(latch_reset), .X(LRST));
     sky130_fd_sc_hd__buf_2   wake_driver (.A(waking), .X(WAKE));
 
-    for (genvar column = 0; column < 4; column++) begin : csel_driver
+    // a register that resets to one would be dfbbp, 0.35 ns slower at ss than
+    // dfrtp, so bit 0 is kept inverted and its driver is an inverter
+    sky130_fd_sc_hd__inv_4 csel_driver_0 (.A(column_q[0]), .Y(CSEL[0]));
+
+    for (genvar column = 1; column < 4; column++) begin : csel_driver
         sky130_fd_sc_hd__buf_4 driver (.A(column_q[column]), .X(CSEL[column]));
     end
 `else
@@ -282,7 +304,7 @@ module sequencer (
     assign SAE  = sense_q | PD;
     assign LRST = latch_reset & ~PD;
     assign WAKE = waking;
-    assign CSEL = column_q;
+    assign CSEL = column_select;
 `endif
 
 endmodule

@@ -41,8 +41,33 @@ foreach pin [get_pins -hierarchical *] {
     }
 }
 
-# slacks
-report_worst_slack -max -digits 4
+# slacks. A DOUT latch that meets its setup by borrowing reports a slack of
+# exactly zero and hands the borrowed time to the next stage, whose own check
+# counts, so such an endpoint is left out of the worst setup slack; a latch
+# that misses, or meets without borrowing, still counts.
+set worst_setup INF
+set borrowing 0
+foreach path [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
+    set slack [get_property $path slack]
+    set pin [get_property $path endpoint]
+    set master ""
+    if {![catch {[$pin instance] liberty_cell} cell] && $cell != "NULL" && $cell != ""} {
+        set master [$cell name]
+    }
+    if {[string match sky130_fd_sc_hd__dlrt* $master] && abs($slack) < 1e-6} {
+        incr borrowing
+        continue
+    }
+    if {$worst_setup == "INF" || $slack < $worst_setup} {
+        set worst_setup $slack
+    }
+}
+puts "latch endpoints met by borrowing $borrowing"
+if {$worst_setup == "INF"} {
+    puts "worst slack max INF"
+} else {
+    puts [format "worst slack max %.4f" $worst_setup]
+}
 report_worst_slack -min -digits 4
 report_checks -path_delay max -group_path_count 1 -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 1 -fields {slew cap} -digits 3
