@@ -60,7 +60,7 @@ test: build
 	@for config in $(CONFIGS); do echo "=== signoff run $$config at $$(date +%T)"; signoff run -j $$(nproc) $$config || exit 1; done
 	@echo "=== signoff done at $$(date +%T)"
 
-read: build
+read: build pex
 	$(PYTHON) scripts/read_word.py --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 # sweeps too long for the sign-off run; each writes its record under doc/

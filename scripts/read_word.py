@@ -19,6 +19,7 @@ from tatrom.stimulus import stimulus  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = ("wl_driver", "colmux4", "conveyor", "refmirror", "latch", "bias")
+DRAWN = ("colmux4", "conveyor", "refmirror", "latch")
 
 
 def corner(name):
@@ -39,7 +40,31 @@ def priming_address(words, target):
     raise SystemExit(f"the image holds no word 0x{wanted:X} to read before 0x{target:X}")
 
 
-def deck(folder, entry, temp, addresses):
+def netlists():
+    """Each block's netlist: the sign-off extraction for the drawn blocks, the schematic for the rest."""
+    chosen = {}
+    for cell in CELLS:
+        schematic = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not schematic.exists():
+            raise SystemExit(f"{schematic} is missing; run make build")
+        if cell not in DRAWN:
+            chosen[cell] = (schematic, "schematic")
+            continue
+        extracted = ROOT / "build" / "pex" / f"{cell}.spice"
+        layout = ROOT / "build" / "layout" / f"{cell}.gds"
+        if not extracted.exists():
+            raise SystemExit(f"{extracted} is missing; run make pex")
+        # a stale extraction would read a circuit that the sign-off run no longer sees
+        newest = max(layout.stat().st_mtime, schematic.stat().st_mtime)
+        if extracted.stat().st_mtime < newest:
+            raise SystemExit(f"{extracted} is older than the layout or schematic of {cell}; run make pex")
+        if not extracted.read_text().startswith(f"* {cell}, extracted by Magic"):
+            raise SystemExit(f"{extracted} is not a Magic extraction of {cell}")
+        chosen[cell] = (extracted, "extracted")
+    return chosen
+
+
+def deck(folder, entry, temp, addresses, cells):
     (folder / "stimulus.spice").write_text(stimulus(addresses))
     body = (ROOT / "benches" / "read.sp").read_text()
     body = body.replace("$ROOT/build/spice/read_stimulus.spice", str(folder / "stimulus.spice"))
@@ -53,7 +78,7 @@ def deck(folder, entry, temp, addresses):
         f".temp {temp}",
         f".param vdd={entry['vdd']} ripple_dc={ripple_dc}",
         f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-    ] + [f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS]
+    ] + [f".include {path}" for path, _ in cells.values()]
     rest = re.sub(r"^\.param ripple_pp=\S+", ".param ripple_pp=0", rest, flags=re.M)
     return "\n".join(header) + "\n" + rest
 
@@ -72,8 +97,12 @@ def main():
     target = words[args.address]
     addresses = [priming_address(words, target), args.address]
 
+    cells = netlists()
+    for cell, (path, kind) in cells.items():
+        print(f"{cell}: {kind}, {path.relative_to(ROOT)}")
+
     folder = Path(tempfile.mkdtemp(prefix="read_", dir=ROOT / "build"))
-    (folder / "read.sp").write_text(deck(folder, entry, temp, addresses))
+    (folder / "read.sp").write_text(deck(folder, entry, temp, addresses, cells))
     run = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / "read_waves.txt").exists():
@@ -83,9 +112,11 @@ def main():
     meta = read_post.load_meta(folder / "read_meta.txt")
     result, lines = read_post.figures(time, waves, meta, words, addresses)
     print(lines[-1].split(", ripple")[0])
+    source = ("extracted " + ", ".join(c for c in CELLS if cells[c][1] == "extracted")
+              + ", schematic " + ", ".join(c for c in CELLS if cells[c][1] == "schematic"))
     status = "correct" if result["bit_errors"] == 0 else f"{result['bit_errors']} bit errors in the two reads"
     print(f"address {args.address} at {args.corner}, {temp:g} C: word 0x{target:X} expected, "
-          f"{status}; access {result['access_ns']:.3f} ns (schematic, clean supply; run in {folder})")
+          f"{status}; access {result['access_ns']:.3f} ns ({source}, clean supply; run in {folder})")
     return 0 if result["bit_errors"] == 0 else 1
 
 
