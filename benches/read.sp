@@ -1,25 +1,50 @@
 * tatrom read: sixteen words under supply ripple at the 25 MHz read cycle
-.param ripple_pp=0.1 sae_count=2
+.param ripple_pp=0.1 sae_count=2 ft=0
 .include $ROOT/build/spice/sequencer.spice
 .include $ROOT/build/spice/rom_array.spice
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/tatrom.spice
 .include $ROOT/build/spice/read_stimulus.spice
+
+* the reads under ripple at sense enable 10 ns and later begin in power-down with
+* the clock running; the shift is whole clocks, and the ripple's delay moves with
+* it modulo its period, so the ripple keeps its phase against the reads
+.param pd_start={(ripple_pp > 0) * (sae_count >= 2)}
+.param shift={pd_start*wake_shift}
+.param ripple_period=76.923n
+.param ripple_delay={ripple_base + shift - ripple_period*floor((ripple_base + shift)/ripple_period)}
+.param t_stop={t_stop_awake + shift}
 .csparam vdd_dc={vdd+ripple_dc}
 .csparam sae_count={sae_count}
+.csparam ft={ft}
+.csparam t_stop={t_stop}
+.csparam pd_start={pd_start}
+.csparam shift={shift}
+.csparam ripple_delay={ripple_delay}
+.csparam standby_from={standby_from}
+.csparam standby_to={standby_to}
+.csparam pd_fall={pd_fall}
 
 * the whole circuit has some 2,000 transistors: KLU and gear halve the time at sf
 .options klu method=gear
 
 * supply, square ripple at 13 MHz with 1 ns edges
-Vsup vsup 0 pulse({vdd+ripple_dc-ripple_pp/2} {vdd+ripple_dc+ripple_pp/2} {ripple_delay} 1n 1n 37.4615n 76.923n)
+Vsup vsup 0 pulse({vdd+ripple_dc-ripple_pp/2} {vdd+ripple_dc+ripple_pp/2} {ripple_delay} 1n 1n 37.4615n {ripple_period})
 Rsup vsup vdd 0.5
 
-* bias and clamp references
+* clamp reference
 Vclamp vclamp_src 0 0.3
 Rclamp vclamp_src vclamp 1k
-Ibias ibias 0 10u
-Rbias ibias 0 1Meg
+
+* bias current from a kit NMOS mirror, which drops into triode when the bias
+* cell opens its path in power-down; an ideal source would force the pin
+Iref 0 nref 10u
+XMref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbias ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* flow-through strap
+Vft ft_src 0 {vdd*ft}
+Rft ft_src ft 50
 
 * 200 MHz clock
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 2.3n 5n)
@@ -33,7 +58,7 @@ Rdly1 dly1_src sae_dly1 50
 Vdly2 dly2_src 0 {vdd*(floor(sae_count/4) - 2*floor(sae_count/8))}
 Rdly2 dly2_src sae_dly2 50
 
-XDUT clk rst_n read addr0 addr1 addr2 addr3 addr4 addr5 sae_dly0 sae_dly1 sae_dly2 vclamp ibias
+XDUT clk rst_n read addr0 addr1 addr2 addr3 addr4 addr5 sae_dly0 sae_dly1 sae_dly2 pd ft vclamp ibias
 + dout0 dout1 dout2 dout3 vdd 0 tatrom
 
 * each output into a kit inverter and 10 fF
@@ -60,5 +85,13 @@ wrdata read_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vsup) v(vclam
 echo "vdd_dc $&vdd_dc" > read_meta.txt
 echo "sae_count $&sae_count" >> read_meta.txt
 echo "reads $&reads" >> read_meta.txt
+echo "ft $&ft" >> read_meta.txt
+echo "pd_start $&pd_start" >> read_meta.txt
+echo "shift $&shift" >> read_meta.txt
+echo "ripple_delay $&ripple_delay" >> read_meta.txt
+echo "standby_from $&standby_from" >> read_meta.txt
+echo "standby_to $&standby_to" >> read_meta.txt
+echo "pd_fall $&pd_fall" >> read_meta.txt
+echo "wake_clocks $&wake_clocks" >> read_meta.txt
 .endc
 .end

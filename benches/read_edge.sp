@@ -5,6 +5,8 @@
 .include $ROOT/spice/row_decoder.spice
 .include $ROOT/spice/tatrom.spice
 .include $ROOT/build/spice/edge_stimulus.spice
+.param pd_start=0 shift=0 t_stop={t_stop_awake}
+.csparam t_stop={t_stop}
 .param supply_before={vdd+ripple_dc-edge_sign*ripple_pp/2} supply_after={vdd+ripple_dc+edge_sign*ripple_pp/2}
 .param first_edge={(read1_ns+edge_ns-0.5)*1e-9} second_edge={(read2_ns+edge_ns-0.5)*1e-9}
 .csparam vdd_dc={vdd+ripple_dc}
@@ -23,6 +25,10 @@ Rclamp vclamp_src vclamp 1k
 Ibias ibias 0 10u
 Rbias ibias 0 1Meg
 
+* awake throughout, registered output
+Vft ft_src 0 0
+Rft ft_src ft 50
+
 * 200 MHz clock
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 2.3n 5n)
 Rclk clk_src clk 50
@@ -35,7 +41,7 @@ Rdly1 dly1_src sae_dly1 50
 Vdly2 dly2_src 0 {vdd*(floor(sae_count/4) - 2*floor(sae_count/8))}
 Rdly2 dly2_src sae_dly2 50
 
-XDUT clk rst_n read addr0 addr1 addr2 addr3 addr4 addr5 sae_dly0 sae_dly1 sae_dly2 vclamp ibias
+XDUT clk rst_n read addr0 addr1 addr2 addr3 addr4 addr5 sae_dly0 sae_dly1 sae_dly2 pd ft vclamp ibias
 + dout0 dout1 dout2 dout3 vdd 0 tatrom
 
 * each output into a kit inverter and 10 fF

@@ -33,8 +33,10 @@ Raddr5 low_src addr5 50
 Rdly0 low_src sae_dly0 50
 Rdly1 low_src sae_dly1 50
 Rdly2 low_src sae_dly2 50
+Rpd low_src pd 50
+Rft low_src ft 50
 
-XDUT clk rst_n read addr0 addr1 addr2 addr3 addr4 addr5 sae_dly0 sae_dly1 sae_dly2 vclamp ibias
+XDUT clk rst_n read addr0 addr1 addr2 addr3 addr4 addr5 sae_dly0 sae_dly1 sae_dly2 pd ft vclamp ibias
 + dout0 dout1 dout2 dout3 vdd 0 tatrom
 
 * each output into a kit inverter and 10 fF

@@ -13,46 +13,108 @@ from tatrom.measure import (MeasureError, average, crossings, first_crossing, la
 from tatrom.stimulus import RIPPLE_DELAY_NS
 
 NS = 1e-9
+FLOW_THROUGH_MARGIN_NS = 0.5
+RECORD = ("vdd_dc", "sae_count", "reads", "ft", "pd_start", "shift", "ripple_delay",
+          "standby_from", "standby_to")
 
 
 def load_meta(path):
     meta = load_pairs(path)
-    for key in ("vdd_dc", "sae_count", "reads"):
+    for key in RECORD:
         if key not in meta:
             raise MeasureError(f"{path}: no {key}")
+    for key in ("ft", "pd_start"):
+        if meta[key] not in (0, 1):
+            raise MeasureError(f"{path}: {key} is {meta[key]:g}, not 0 or 1")
+    shift = meta["shift"] / NS
+    if meta["pd_start"] and shift <= 0:
+        raise MeasureError(f"{path}: a power-down start with a shift of {shift:g} ns")
+    if not meta["pd_start"] and shift != 0:
+        raise MeasureError(f"{path}: a start awake with a shift of {shift:g} ns")
+    if abs(shift / timing.CLOCK_NS - round(shift / timing.CLOCK_NS)) > 1e-6:
+        raise MeasureError(f"{path}: a shift of {shift:g} ns is no whole number of clocks")
+    # the deck's ripple period is 76.923 ns, 0.08 ps short of 1/13 MHz
+    delay = meta["ripple_delay"] / NS
+    if abs(delay - timing.shifted_ripple_delay(RIPPLE_DELAY_NS, shift)) > 0.005:
+        raise MeasureError(f"{path}: ripple delay {delay:g} ns does not keep the phase of a "
+                           f"{RIPPLE_DELAY_NS:g} ns delay against reads moved by {shift:g} ns")
     return meta
 
 
-def sample_time(i, reads):
-    """DOUT of read i is read just before the next read's output edge could move it."""
-    return (timing.read_start(i + 1) + timing.CLOCK_NS) * NS
+def shift_ns(meta):
+    return meta["shift"] / NS
 
 
-def judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previous):
-    """DOUT's word after read i, its wrong and invalid bits, and the access of each bit that moved."""
-    start = timing.read_events(i, sae_count)["rise0"] * NS
+def sample_time(i, reads, shift=0.0, flow_through=False):
+    """DOUT of read i is read just before the next read's output could move it.
+
+    Registered, that is the next read's rise 1, well ahead of its fall k. Flow-through
+    opens the output at the next read's rise k, which is rise 1 at k = 1, so the
+    sample moves a margin ahead of it.
+    """
+    t = timing.read_start(i + 1, shift) + timing.CLOCK_NS
+    if flow_through:
+        t -= FLOW_THROUGH_MARGIN_NS
+    return t * NS
+
+
+def judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previous,
+               shift=0.0, flow_through=False):
+    """DOUT's word after read i, its wrong and invalid bits, and the access of each bit.
+
+    Registered, the access is the first crossing of each bit that moved. Flow-through,
+    DOUT is invalid from rise k until the access, so each bit's access is its last
+    crossing before the sample, on bits that moved and on bits that passed through
+    the other level on the way.
+    """
+    start = timing.read_events(i, sae_count, shift)["rise0"] * NS
     edge = first_crossing(time, clock, supply / 2, +1, start - 0.5 * NS, start + 0.5 * NS)
     if math.isnan(edge):
         raise MeasureError(f"read {i}: no clock edge near rise 0")
+    sample = sample_time(i, reads, shift, flow_through)
     got = 0
     bad = 0
     invalid = 0
     access = []
     for b in range(BITS):
         want = (expected >> b) & 1
-        level = logic_level(value_at(time, dout[b], sample_time(i, reads)), supply)
+        level = logic_level(value_at(time, dout[b], sample), supply)
         if level is None:
             invalid += 1
         if level != want:
             bad += 1
         if level:
             got |= 1 << b
-        if want != (previous >> b) & 1 and level == want:
+        if level != want:
+            continue
+        if flow_through:
+            passed = crossings(time, dout[b], supply / 2, 0, start, sample)
+            if passed:
+                access.append((passed[-1] - edge) / NS)
+        elif want != (previous >> b) & 1:
             t = first_crossing(time, dout[b], supply / 2, +1 if want else -1,
                                start, start + timing.READ_NS * NS)
             if not math.isnan(t):
                 access.append((t - edge) / NS)
     return {"got": got, "bad": bad, "invalid": invalid, "access": access}
+
+
+def standby_current(time, current, meta):
+    """Average supply current over the standby window of a power-down start, in uA."""
+    if not meta["pd_start"]:
+        return math.nan
+    start, stop = meta["standby_from"], meta["standby_to"]
+    periods = (stop - start) / NS / timing.RIPPLE_NS
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"standby window of {periods:.4f} ripple periods is no whole number")
+    if start < meta["ripple_delay"] - 1e-12:
+        raise MeasureError("standby window starts before the ripple")
+    return average(time, current, start, stop) * 1e6
+
+
+def early_wordlines(time, wordlines, supply, until):
+    """Wordline pulses before the first read, each a READ taken in power-down or wake-up."""
+    return sum(len(crossings(time, w, supply / 2, +1, time[0], until)) for w in wordlines)
 
 
 def q_valid_time(time, q, expected, supply, start, limit):
@@ -69,6 +131,9 @@ def figures(time, waves, meta, words, order):
     supply = meta["vdd_dc"]
     sae_count = meta["sae_count"]
     reads = int(meta["reads"])
+    shift = shift_ns(meta)
+    flow_through = bool(meta["ft"])
+    ripple_delay = meta["ripple_delay"] / NS
     if reads != len(order):
         raise MeasureError(f"the run made {reads} reads, the order lists {len(order)}")
 
@@ -89,9 +154,10 @@ def figures(time, waves, meta, words, order):
     previous = 0
     for i, addr in enumerate(order):
         expected = words[addr]
-        events = timing.read_events(i, sae_count)
+        events = timing.read_events(i, sae_count, shift)
         start = events["rise0"] * NS
-        word = judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previous)
+        word = judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previous,
+                          shift, flow_through)
         got = word["got"]
         bad = word["bad"]
         access += word["access"]
@@ -104,7 +170,7 @@ def figures(time, waves, meta, words, order):
         # X is judged from the selected wordline's rise at its driver, the earliest
         # point of the row, so cells near the driver count while the standing current
         # is still on
-        launch = timing.wordline_launch(i, sae_count) * NS
+        launch = timing.wordline_launch(i, sae_count, shift) * NS
         wordline = wave(waves, f"v(xdut.wl{addr // 4})")
         open_at = first_crossing(time, wordline, supply / 2, +1, launch, launch + 6 * NS)
         sense_at = first_crossing(time, sae, supply / 2, +1, start, start + timing.READ_NS * NS)
@@ -119,14 +185,21 @@ def figures(time, waves, meta, words, order):
         rises += read_rises
         dip = max(read_dips) * 1e3 if read_dips else math.nan
         rise = max(read_rises) * 1e3 if read_rises else math.nan
-        phases = timing.ripple_phases(RIPPLE_DELAY_NS, reads, sae_count)[i]
+        phases = timing.ripple_phases(ripple_delay, reads, sae_count, shift)[i]
         near = ", ".join(f"{name} {phases[(name, +1)]:+.2f}/{phases[(name, -1)]:+.2f}"
                          for name in ("rise0", "lrst_fall", "sae_rise", "dout_edge"))
         lines.append(f"read {i:2d} address {addr:2d}: expected 0x{expected:X}, got 0x{got:X}, "
                      f"{bad} bad bits, X dip {dip:.1f} mV rise {rise:.1f} mV, ripple edges rising/falling ns from {near}")
         previous = expected
 
-    window = (timing.read_start(0) * NS, timing.read_start(reads) * NS)
+    wordlines = [wave(waves, f"v(xdut.wl{r})") for r in range(16)]
+    early = early_wordlines(time, wordlines, supply, timing.read_start(0, shift) * NS)
+    if early:
+        lines.append(f"{early} wordline pulses before the first read: a READ was taken in power-down "
+                     f"or wake-up, counted as {BITS} bit errors each")
+    errors += BITS * early
+
+    window = (timing.read_start(0, shift) * NS, timing.read_start(reads, shift) * NS)
     idd = average(time, current, *window) * 1e3
     result = {
         "bit_errors": errors,
@@ -135,7 +208,9 @@ def figures(time, waves, meta, words, order):
         "q_slack_ns": min(slack),
         "x_dip_mv": max(dips) * 1e3 if dips else math.nan,
         "x_rise_mv": max(rises) * 1e3 if rises else math.nan,
-        "ripple_phase_worst_ns": timing.phase_coverage(RIPPLE_DELAY_NS, reads, sae_count),
+        "ripple_phase_worst_ns": timing.phase_coverage(ripple_delay, reads, sae_count, shift),
+        "standby_clocked_ua": standby_current(time, current, meta),
+        "start_shift_ns": shift,
     }
     return result, lines
 

@@ -6,6 +6,7 @@ import pytest
 from tatrom import read_post, timing
 from tatrom.image import ROOT, load_hex
 from tatrom.measure import MeasureError, average, crossings, largest_departure, load_waves
+from tatrom.stimulus import RIPPLE_DELAY_NS
 
 SUPPLY = 1.8
 NAMES = (["v(clk)"] + [f"v(dout{b})" for b in range(4)] + ["i(vsup)", "v(vclamp)"]
@@ -29,13 +30,26 @@ def words_and_order():
     return words, [zero, ones]
 
 
-def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_bit=None, dip_mv=20.0):
-    time = np.arange(0, timing.stop_time(2) + 0.001, 0.01)
+def awake_meta(reads=2, sae_count=2, ft=0):
+    return (f"vdd_dc 1.8\nsae_count {sae_count}\nreads {reads}\nft {ft}\npd_start 0\nshift 0\n"
+            f"ripple_delay {RIPPLE_DELAY_NS * 1e-9}\nstandby_from 0\nstandby_to 0\n")
+
+
+def power_down_meta(plan, reads=2):
+    delay = timing.shifted_ripple_delay(RIPPLE_DELAY_NS, plan["shift_ns"])
+    return (f"vdd_dc 1.8\nsae_count 2\nreads {reads}\nft 0\npd_start 1\nshift {plan['shift_ns'] * 1e-9}\n"
+            f"ripple_delay {delay * 1e-9}\nstandby_from {plan['standby_from_ns'] * 1e-9}\n"
+            f"standby_to {plan['standby_to_ns'] * 1e-9}\n")
+
+
+def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_bit=None, dip_mv=20.0,
+              shift=0.0):
+    time = np.arange(0, timing.stop_time(2, shift) + 0.001, 0.01)
     phase = np.mod(time, timing.CLOCK_NS)
     clock = SUPPLY * np.clip(np.where(phase < 2.5, phase / 0.2, (2.7 - phase) / 0.2), 0, 1)
     waves = {"v(clk)": clock}
-    start = timing.read_start(1)
-    events = timing.read_events(1, 2)
+    start = timing.read_start(1, shift)
+    events = timing.read_events(1, 2, shift)
     for b in range(4):
         dout = ramp(time, start + access[b])
         if stuck_bit == b:
@@ -51,7 +65,7 @@ def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_
     sae = np.zeros_like(time)
     idle = np.full_like(time, SUPPLY)
     for i in range(2):
-        e = timing.read_events(i, 2)
+        e = timing.read_events(i, 2, shift)
         sae += pulse(time, e["sae_rise"], e["sae_rise"] + 5.0)
         idle -= pulse(time, e["rise0"] + 1.5, e["rise0"] + 13.0)
     waves["v(xdut.sae)"] = sae
@@ -60,12 +74,13 @@ def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_
         waves[f"v(xdut.wl{r})"] = np.zeros_like(time)
     words, order = words_and_order()
     for i, address in enumerate(order):
-        e = timing.read_events(i, 2)
+        e = timing.read_events(i, 2, shift)
         waves[f"v(xdut.wl{address // 4})"] += pulse(time, e["rise0"] + 1.0, e["dout_edge"])
     return time * 1e-9, waves
 
 
-def write(folder, time, waves, names=NAMES, meta="vdd_dc 1.8\nsae_count 2\nreads 2\n"):
+def write(folder, time, waves, names=NAMES, meta=None):
+    meta = awake_meta() if meta is None else meta
     columns = [time] + [waves[n] for n in names]
     with open(folder / "read_waves.txt", "w") as handle:
         handle.write(" ".join(["time"] + list(names)) + "\n")
@@ -226,3 +241,118 @@ def test_time_running_backwards_fails(tmp_path):
     path.write_text("time v(a)\n0 0\n2 1\n1 2\n")
     with pytest.raises(MeasureError):
         load_waves(path)
+
+
+PLAN = timing.power_down_start(48, RIPPLE_DELAY_NS)
+
+
+def power_down_run(standby_ua=5.0):
+    """The known-answer reads moved by the plan's shift, with a standby current in the window."""
+    time, waves = synthetic(shift=PLAN["shift_ns"])
+    t = time * 1e9
+    inside = (t >= PLAN["standby_from_ns"]) & (t <= PLAN["standby_to_ns"])
+    waves["i(vsup)"] = np.where(t < PLAN["pd_fall_ns"], -standby_ua * 1e-6, -0.6e-3)
+    # charge drawn while settling, before the window, must not count
+    waves["i(vsup)"] = np.where(t < PLAN["standby_from_ns"] - 5, -200e-6, waves["i(vsup)"])
+    assert inside.any()
+    return time, waves
+
+
+def test_power_down_start_keeps_the_figures_and_measures_standby(tmp_path, capsys):
+    write(tmp_path, *synthetic())
+    awake = run(tmp_path, capsys)[1]
+    write(tmp_path, *power_down_run(), meta=power_down_meta(PLAN))
+    code, figures = run(tmp_path, capsys)
+    assert code == 0
+    assert figures["bit_errors"] == 0
+    assert figures["standby_clocked_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["start_shift_ns"] == pytest.approx(PLAN["shift_ns"])
+    for name in ("access_ns", "q_slack_ns", "x_dip_mv", "idd_ma", "ripple_phase_worst_ns"):
+        assert figures[name] == pytest.approx(awake[name], abs=1e-3)
+    assert math.isnan(awake["standby_clocked_ua"])
+
+
+def test_the_shift_comes_from_the_record(tmp_path, capsys):
+    # the shifted waveform judged with an awake record finds no read where it looks
+    write(tmp_path, *power_down_run(), meta=awake_meta())
+    code, figures = run(tmp_path, capsys)
+    assert code != 0 or figures["bit_errors"] > 0
+
+
+def test_a_record_that_contradicts_itself_fails(tmp_path, capsys):
+    time, waves = power_down_run()
+    wrong_delay = power_down_meta(PLAN).replace(
+        f"ripple_delay {timing.shifted_ripple_delay(RIPPLE_DELAY_NS, PLAN['shift_ns']) * 1e-9}",
+        f"ripple_delay {RIPPLE_DELAY_NS * 1e-9}")
+    no_shift = power_down_meta(PLAN).replace(f"shift {PLAN['shift_ns'] * 1e-9}", "shift 0")
+    half_clock = power_down_meta(PLAN).replace(f"shift {PLAN['shift_ns'] * 1e-9}",
+                                               f"shift {(PLAN['shift_ns'] + 2.5) * 1e-9}")
+    short_window = power_down_meta(PLAN).replace(f"standby_to {PLAN['standby_to_ns'] * 1e-9}",
+                                                 f"standby_to {(PLAN['standby_to_ns'] - 20) * 1e-9}")
+    for meta in (wrong_delay, no_shift, half_clock, short_window, "vdd_dc 1.8\nsae_count 2\nreads 2\n"):
+        assert meta != power_down_meta(PLAN)
+        write(tmp_path, time, waves, meta=meta)
+        assert run(tmp_path, capsys)[0] != 0
+
+
+def test_a_read_taken_in_power_down_is_an_error(tmp_path, capsys):
+    time, waves = power_down_run()
+    t = time * 1e9
+    waves["v(xdut.wl3)"] = waves["v(xdut.wl3)"] + pulse(t, PLAN["pd_fall_ns"] - 10, PLAN["pd_fall_ns"] - 5)
+    write(tmp_path, time, waves, meta=power_down_meta(PLAN))
+    assert run(tmp_path, capsys)[1]["bit_errors"] == 4
+
+
+def test_standby_window_takes_its_own_current(tmp_path, capsys):
+    for standby in (3.0, 12.0):
+        write(tmp_path, *power_down_run(standby), meta=power_down_meta(PLAN))
+        assert run(tmp_path, capsys)[1]["standby_clocked_ua"] == pytest.approx(standby, rel=1e-3)
+
+
+def flow_through(first=6.2, second=6.8):
+    """Reads at k = 1 in flow-through: DOUT passes through the other level after rise 1.
+
+    Read 0 holds 0x0 after reset, and bit 2 rises at 5.4 ns and returns at first; read 1
+    holds 0xF, and bit 0 rises at 5.3 ns, falls at 5.6 ns and rises for good at second.
+    Each bit is at its new level well before the next read's rise 1.
+    """
+    time, waves = synthetic(access=(6.0, 6.0, 6.0, 6.0))
+    t = time * 1e9
+    first_start, second_start = timing.read_start(0), timing.read_start(1)
+    waves["v(dout2)"] = np.maximum(waves["v(dout2)"], pulse(t, first_start + 5.4, first_start + first))
+    bit0 = ramp(t, second_start + second) + pulse(t, second_start + 5.3, second_start + 5.6)
+    waves["v(dout0)"] = np.minimum(bit0, SUPPLY)
+    for i in range(2):
+        events = timing.read_events(i, 1)
+        for b in range(4):
+            waves[f"v(xdut.q{b})"] = np.zeros_like(t) if i == 0 else pulse(
+                t, events["sae_rise"] + 0.5, events["sae_rise"] + 5.0)
+    return time, waves
+
+
+def test_flow_through_access_is_the_last_crossing(tmp_path, capsys):
+    write(tmp_path, *flow_through(), meta=awake_meta(sae_count=1, ft=1))
+    code, figures = run(tmp_path, capsys)
+    assert code == 0
+    assert figures["bit_errors"] == 0
+    assert figures["access_ns"] == pytest.approx(6.8, abs=0.02)
+    write(tmp_path, *flow_through(first=7.1, second=6.6), meta=awake_meta(sae_count=1, ft=1))
+    assert run(tmp_path, capsys)[1]["access_ns"] == pytest.approx(7.1, abs=0.02)
+
+
+def test_registered_access_is_the_first_crossing(tmp_path, capsys):
+    # the same waveform judged as a registered output takes bit 0's early edge
+    write(tmp_path, *flow_through(), meta=awake_meta(sae_count=1, ft=0))
+    assert run(tmp_path, capsys)[1]["access_ns"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_flow_through_samples_ahead_of_the_next_rise_k(tmp_path, capsys):
+    # a bit of read 0 leaves its level at read 1's rise 1, which is rise k at k = 1,
+    # so only a sample ahead of that edge sees read 0's word
+    time, waves = flow_through()
+    t = time * 1e9
+    waves["v(dout3)"] = ramp(t, timing.read_start(1) + timing.CLOCK_NS - 0.05)
+    write(tmp_path, time, waves, meta=awake_meta(sae_count=1, ft=1))
+    assert run(tmp_path, capsys)[1]["bit_errors"] == 0
+    write(tmp_path, time, waves, meta=awake_meta(sae_count=1, ft=0))
+    assert run(tmp_path, capsys)[1]["bit_errors"] > 0

@@ -54,3 +54,52 @@ def test_wordline_rises_two_cycles_ahead_of_sense_enable():
         else:
             assert sae - launch == pytest.approx(2 * timing.CLOCK_NS)
     assert timing.wordline_launch(1, 7) - timing.wordline_launch(0, 7) == pytest.approx(timing.READ_NS)
+
+
+def test_wake_clocks_come_from_the_rtl(tmp_path):
+    rtl = tmp_path / "sequencer.sv"
+    rtl.write_text("module sequencer;\n    localparam int N_WAKE = 52;\nendmodule\n")
+    assert timing.wake_clocks(rtl) == 52
+    rtl.write_text("module sequencer;\n    localparam N_WAKE = 52;\nendmodule\n")
+    with pytest.raises(ValueError):
+        timing.wake_clocks(rtl)
+    rtl.write_text("localparam int N_WAKE = 52;\nlocalparam int N_WAKE = 40;\n")
+    with pytest.raises(ValueError):
+        timing.wake_clocks(rtl)
+    with pytest.raises(OSError):
+        timing.wake_clocks(tmp_path / "missing.sv")
+
+
+@pytest.mark.parametrize("n_wake", [20, 48, 64])
+def test_power_down_start_plan(n_wake):
+    plan = timing.power_down_start(n_wake, RIPPLE_DELAY_NS)
+    clocks = plan["shift_ns"] / timing.CLOCK_NS
+    assert clocks == pytest.approx(round(clocks))
+    assert plan["standby_to_ns"] - plan["standby_from_ns"] == pytest.approx(timing.RIPPLE_NS)
+    assert plan["standby_from_ns"] >= max(timing.STANDBY_SETTLE_NS, plan["ripple_delay_ns"])
+    ignored = timing.change(plan["read_in_standby_clock"])
+    assert plan["standby_to_ns"] < ignored < plan["pd_fall_ns"]
+    # PD falls 1 ns after a falling clock edge
+    assert (plan["pd_fall_ns"] - timing.fall(0) - 1.0) % timing.CLOCK_NS == pytest.approx(0.0, abs=1e-9)
+    synchronised = round((plan["pd_fall_ns"] - 1.0 - timing.fall(0)) / timing.CLOCK_NS) + timing.SYNC_CLOCKS
+    assert synchronised < plan["read_in_wake_clock"] < plan["accept_clock"]
+    assert plan["accept_clock"] == synchronised + n_wake + timing.ACCEPT_AFTER_WAKE_CLOCKS
+    assert timing.read_start(0, plan["shift_ns"]) == pytest.approx(timing.rise(plan["accept_clock"]))
+
+
+@pytest.mark.parametrize("n_wake", [20, 48, 64])
+def test_power_down_start_keeps_the_ripple_phase(n_wake):
+    plan = timing.power_down_start(n_wake, RIPPLE_DELAY_NS)
+    shifted = timing.ripple_phases(plan["ripple_delay_ns"], 16, 2, plan["shift_ns"])
+    awake = timing.ripple_phases(RIPPLE_DELAY_NS, 16, 2)
+    for row, reference in zip(shifted, awake):
+        for key in reference:
+            assert row[key] == pytest.approx(reference[key], abs=1e-6)
+    assert timing.phase_coverage(plan["ripple_delay_ns"], 16, 2, plan["shift_ns"]) == pytest.approx(
+        timing.phase_coverage(RIPPLE_DELAY_NS, 16))
+
+
+def test_a_shift_without_the_ripple_delay_loses_the_phase():
+    plan = timing.power_down_start(48, RIPPLE_DELAY_NS)
+    assert timing.phase_coverage(RIPPLE_DELAY_NS, 16, 2, plan["shift_ns"]) != pytest.approx(
+        timing.phase_coverage(RIPPLE_DELAY_NS, 16), abs=0.05)
