@@ -38,11 +38,11 @@ build/spice/rom_array_full.spice: tests/cases/image_all_ones.hex scripts/make_ar
 
 stimulus: build/spice/read_stimulus.spice build/spice/edge_stimulus.spice
 
-build/spice/read_stimulus.spice: data/read_order.txt tatrom/stimulus.py tatrom/timing.py
+build/spice/read_stimulus.spice: data/read_order.txt tatrom/stimulus.py tatrom/timing.py rtl/sequencer.sv
 	@mkdir -p build/spice
 	$(PYTHON) -m tatrom.stimulus $@
 
-build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/timing.py tatrom/image.py
+build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/timing.py tatrom/image.py rtl/sequencer.sv
 	@mkdir -p build/spice
 	$(PYTHON) -m tatrom.stimulus --order $< $@
 

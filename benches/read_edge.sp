@@ -7,6 +7,7 @@
 .include $ROOT/build/spice/edge_stimulus.spice
 .param pd_start=0 shift=0 t_stop={t_stop_awake}
 .csparam t_stop={t_stop}
+.csparam ripple_base={ripple_base}
 .param supply_before={vdd+ripple_dc-edge_sign*ripple_pp/2} supply_after={vdd+ripple_dc+edge_sign*ripple_pp/2}
 .param first_edge={(read1_ns+edge_ns-0.5)*1e-9} second_edge={(read2_ns+edge_ns-0.5)*1e-9}
 .csparam vdd_dc={vdd+ripple_dc}
@@ -68,5 +69,11 @@ wrdata read_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vsup) v(vclam
 echo "vdd_dc $&vdd_dc" > read_meta.txt
 echo "sae_count $&sae_count" >> read_meta.txt
 echo "reads $&reads" >> read_meta.txt
+echo "ft 0" >> read_meta.txt
+echo "pd_start 0" >> read_meta.txt
+echo "shift 0" >> read_meta.txt
+echo "ripple_delay $&ripple_base" >> read_meta.txt
+echo "standby_from 0" >> read_meta.txt
+echo "standby_to 0" >> read_meta.txt
 .endc
 .end
