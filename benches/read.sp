@@ -71,7 +71,7 @@ CL1 dout1 0 10f
 CL2 dout2 0 10f
 CL3 dout3 0 10f
 
-.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vsup) v(vclamp)
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vsup) v(vclamp) v(pd) v(read) v(xdut.wake)
 .save v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.sae) v(xdut.idle)
 .save v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
@@ -81,7 +81,7 @@ CL3 dout3 0 10f
 tran 0.5n $&t_stop
 set wr_singlescale
 set wr_vecnames
-wrdata read_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vsup) v(vclamp) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.sae) v(xdut.idle) v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+wrdata read_waves.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vsup) v(vclamp) v(pd) v(read) v(xdut.wake) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.sae) v(xdut.idle) v(xdut.x0) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 echo "vdd_dc $&vdd_dc" > read_meta.txt
 echo "sae_count $&sae_count" >> read_meta.txt
 echo "reads $&reads" >> read_meta.txt

@@ -64,13 +64,13 @@ CL1 dout1 0 10f
 CL2 dout2 0 10f
 CL3 dout3 0 10f
 
-.save v(pd) v(xdut.vbp) v(xdut.xcv0.gc) v(xdut.xcv1.gc) v(xdut.xcv2.gc) v(xdut.xcv3.gc) v(xdut.xcvr.gc) i(vsup)
+.save v(pd) v(xdut.vbp) v(xdut.xcv0.gc) v(xdut.xcv1.gc) v(xdut.xcv2.gc) v(xdut.xcv3.gc) v(xdut.xcvr.gc) v(xdut.wake) i(vsup)
 
 .control
 tran 0.5n $&t_stop
 set wr_singlescale
 set wr_vecnames
-wrdata wake_waves.txt v(pd) v(xdut.vbp) v(xdut.xcv0.gc) v(xdut.xcv1.gc) v(xdut.xcv2.gc) v(xdut.xcv3.gc) v(xdut.xcvr.gc) i(vsup)
+wrdata wake_waves.txt v(pd) v(xdut.vbp) v(xdut.xcv0.gc) v(xdut.xcv1.gc) v(xdut.xcv2.gc) v(xdut.xcv3.gc) v(xdut.xcvr.gc) v(xdut.wake) i(vsup)
 echo "vdd_dc $&vdd_dc" > wake_meta.txt
 echo "pd_fall $&pd_fall" >> wake_meta.txt
 echo "t_stop $&t_stop" >> wake_meta.txt

@@ -18,7 +18,7 @@ SEQUENCER_RTL = Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv"
 
 # power-down start of the reads under ripple
 SYNC_CLOCKS = 2
-ACCEPT_AFTER_WAKE_CLOCKS = 0
+ACCEPT_AFTER_WAKE_CLOCKS = 1
 STANDBY_SETTLE_NS = 40.0
 
 
@@ -80,7 +80,9 @@ def power_down_start(n_wake, ripple_delay_ns):
     """Clock plan of reads that begin in power-down with the clock running.
 
     PD falls 1 ns after falling edge pd_clock, so the synchroniser's second flop
-    takes the fall at rising edge pd_clock + 2. The standby window is one ripple
+    takes the fall at rising edge pd_clock + 2. WAKE falls at the rising edge
+    N_WAKE clocks later, which still sees it high, so READ is first taken at the
+    edge after. The standby window is one ripple
     period that starts after the settling time and after the ripple's own delay,
     so it holds exactly one period of the square wave. READ is raised once after
     the window, before PD falls, and again halfway through the wake-up count.
