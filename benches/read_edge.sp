@@ -75,5 +75,6 @@ echo "shift 0" >> read_meta.txt
 echo "ripple_delay $&ripple_base" >> read_meta.txt
 echo "standby_from 0" >> read_meta.txt
 echo "standby_to 0" >> read_meta.txt
+echo "pd_fall 0" >> read_meta.txt
 .endc
 .end

@@ -15,7 +15,7 @@ from tatrom.stimulus import RIPPLE_DELAY_NS
 NS = 1e-9
 FLOW_THROUGH_MARGIN_NS = 0.5
 RECORD = ("vdd_dc", "sae_count", "reads", "ft", "pd_start", "shift", "ripple_delay",
-          "standby_from", "standby_to")
+          "standby_from", "standby_to", "pd_fall")
 
 
 def load_meta(path):
@@ -198,6 +198,11 @@ def figures(time, waves, meta, words, order):
         lines.append(f"{early} wordline pulses before the first read: a READ was taken in power-down "
                      f"or wake-up, counted as {BITS} bit errors each")
     errors += BITS * early
+    if meta["pd_start"] and "v(xdut.wake)" in waves:
+        falls = crossings(time, waves["v(xdut.wake)"], supply / 2, -1, meta["pd_fall"], time[-1])
+        if falls:
+            lines.append(f"WAKE falls {(falls[0] - meta['pd_fall']) / NS:.2f} ns after PD, "
+                         f"{(timing.read_start(0, shift) * NS - falls[0]) / NS:.2f} ns ahead of the first read")
 
     window = (timing.read_start(0, shift) * NS, timing.read_start(reads, shift) * NS)
     idd = average(time, current, *window) * 1e3

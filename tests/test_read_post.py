@@ -32,14 +32,14 @@ def words_and_order():
 
 def awake_meta(reads=2, sae_count=2, ft=0):
     return (f"vdd_dc 1.8\nsae_count {sae_count}\nreads {reads}\nft {ft}\npd_start 0\nshift 0\n"
-            f"ripple_delay {RIPPLE_DELAY_NS * 1e-9}\nstandby_from 0\nstandby_to 0\n")
+            f"ripple_delay {RIPPLE_DELAY_NS * 1e-9}\nstandby_from 0\nstandby_to 0\npd_fall 0\n")
 
 
 def power_down_meta(plan, reads=2):
     delay = timing.shifted_ripple_delay(RIPPLE_DELAY_NS, plan["shift_ns"])
     return (f"vdd_dc 1.8\nsae_count 2\nreads {reads}\nft 0\npd_start 1\nshift {plan['shift_ns'] * 1e-9}\n"
             f"ripple_delay {delay * 1e-9}\nstandby_from {plan['standby_from_ns'] * 1e-9}\n"
-            f"standby_to {plan['standby_to_ns'] * 1e-9}\n")
+            f"standby_to {plan['standby_to_ns'] * 1e-9}\npd_fall {plan['pd_fall_ns'] * 1e-9}\n")
 
 
 def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_bit=None, dip_mv=20.0,
