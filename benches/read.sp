@@ -11,7 +11,7 @@
 * it modulo its period, so the ripple keeps its phase against the reads
 .param pd_start={(ripple_pp > 0) * (sae_count >= 2)}
 .param shift={pd_start*wake_shift}
-.param ripple_period=76.923n
+.param ripple_period={1/13e6}
 .param ripple_delay={ripple_base + shift - ripple_period*floor((ripple_base + shift)/ripple_period)}
 .param t_stop={t_stop_awake + shift}
 .csparam vdd_dc={vdd+ripple_dc}

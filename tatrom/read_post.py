@@ -33,9 +33,8 @@ def load_meta(path):
         raise MeasureError(f"{path}: a start awake with a shift of {shift:g} ns")
     if abs(shift / timing.CLOCK_NS - round(shift / timing.CLOCK_NS)) > 1e-6:
         raise MeasureError(f"{path}: a shift of {shift:g} ns is no whole number of clocks")
-    # the deck's ripple period is 76.923 ns, 0.08 ps short of 1/13 MHz
     delay = meta["ripple_delay"] / NS
-    if abs(delay - timing.shifted_ripple_delay(RIPPLE_DELAY_NS, shift)) > 0.005:
+    if abs(delay - timing.shifted_ripple_delay(RIPPLE_DELAY_NS, shift)) > 0.001:
         raise MeasureError(f"{path}: ripple delay {delay:g} ns does not keep the phase of a "
                            f"{RIPPLE_DELAY_NS:g} ns delay against reads moved by {shift:g} ns")
     return meta
