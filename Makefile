@@ -38,11 +38,11 @@ build/spice/rom_array_full.spice: tests/cases/image_all_ones.hex scripts/make_ar
 
 stimulus: build/spice/read_stimulus.spice build/spice/edge_stimulus.spice
 
-build/spice/read_stimulus.spice: data/read_order.txt tatrom/stimulus.py tatrom/timing.py
+build/spice/read_stimulus.spice: data/read_order.txt tatrom/stimulus.py tatrom/timing.py rtl/sequencer.sv
 	@mkdir -p build/spice
 	$(PYTHON) -m tatrom.stimulus $@
 
-build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/timing.py tatrom/image.py
+build/spice/edge_stimulus.spice: data/edge_order.txt tatrom/stimulus.py tatrom/timing.py tatrom/image.py rtl/sequencer.sv
 	@mkdir -p build/spice
 	$(PYTHON) -m tatrom.stimulus --order $< $@
 
@@ -60,7 +60,7 @@ test: build
 	@for config in $(CONFIGS); do echo "=== signoff run $$config at $$(date +%T)"; signoff run -j $$(nproc) $$config || exit 1; done
 	@echo "=== signoff done at $$(date +%T)"
 
-read: build
+read: build pex
 	$(PYTHON) scripts/read_word.py --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 # sweeps too long for the sign-off run; each writes its record under doc/
