@@ -18,7 +18,7 @@ module sequencer (
     output logic [3:0] DOUT
 );
 
-    localparam int N_WAKE = 16;
+    localparam int N_WAKE = 40;
     localparam int WAKE_BITS = $clog2(N_WAKE);
 
     // power-down synchroniser, on the port's clock. PD sets both flops at once

@@ -23,6 +23,7 @@ CROSSINGS = [
     ("ss_passive_low", "Slow transistors with low resistance and capacitance"),
     ("ff_passive_high", "Fast transistors with high resistance and capacitance"),
 ]
+STANDBY_CORNERS = ["tt", "ss", "ff", "sf", "fs"] + [corner for corner, _ in CROSSINGS]
 EDGE_STEPS_NS = [-1.0 + 0.5 * n for n in range(30)]
 
 
@@ -33,6 +34,10 @@ def cases():
                       ["--corner", corner, "--samples", "3"]))
     found.append(("back_to_back", "Back-to-back reads at SAE_DLY = 7", ["read_back_to_back"],
                   ["--corner", "fs,ss", "--at", "sae_count=7"]))
+    found.append(("flow_through", "Flow-through reads at SAE_DLY = 1", ["read_flow_through"],
+                  ["--corner", "tt,ff,sf", "--at", "sae_count=1", "--at", "ft=1"]))
+    found.append(("standby", "Standby current with the clock stopped", ["standby"],
+                  ["--corner", ",".join(STANDBY_CORNERS)]))
     found.append(("edge_sweep", "One supply edge stepped through the read window", ["read_edge"],
                   ["--corner", "fs,ss", "--at", "edge_ns=" + ",".join(f"{t:g}" for t in EDGE_STEPS_NS),
                    "--at", "edge_sign=1,-1"]))
