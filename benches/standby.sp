@@ -1,4 +1,7 @@
 * tatrom standby: power-down with the clock stopped, taken from idle and in a read of 0x0
+* the current is under 2 uA some 100 ns after PD, but falls for another microsecond
+* while VBP creeps the last millivolts to VDD and the tails leave subthreshold, so
+* the figure is the last 0.5 us of 2 us, checked against the 0.5 us before it
 .param zero_address=15 settle_us=2 window_us=0.5
 .include $ROOT/build/spice/sequencer.spice
 .include $ROOT/build/spice/rom_array.spice
