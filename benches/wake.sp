@@ -1,5 +1,5 @@
 * tatrom wake-up: from the power-down state with the clock running, PD falls and VBP and the clamp gates settle
-.param settle_us=0.6 average_ns=50
+.param settle_us=0.4 average_ns=50
 .include $ROOT/build/spice/sequencer.spice
 .include $ROOT/build/spice/rom_array.spice
 .include $ROOT/spice/row_decoder.spice

@@ -463,10 +463,10 @@ def draw_psrr(sweeps, path):
     save(plt, figure, path)
 
 
-def draw_waves(time_s, waves, reads, sae_count, title, path):
+def draw_waves(time_s, waves, reads, sae_count, title, path, shift=0.0):
     plt = pyplot()
-    begin = timing.read_start(0) - timing.CLOCK_NS
-    end = timing.read_start(reads)
+    begin = timing.read_start(0, shift) - timing.CLOCK_NS
+    end = timing.read_start(reads, shift)
     window = (time_s >= begin * 1e-9) & (time_s <= end * 1e-9)
     t = time_s[window] * 1e9
     panels = [("CLK", ["v(clk)"]), ("WL", [f"v(xdut.wl{r})" for r in range(16)]),
@@ -485,7 +485,7 @@ def draw_waves(time_s, waves, reads, sae_count, title, path):
             axes.legend(fontsize=6, ncol=4, loc="upper left")
     for i in range(reads + 1):
         for axes in rows:
-            axes.axvline(timing.read_start(i), color="0.6", linewidth=0.5, linestyle=":")
+            axes.axvline(timing.read_start(i, shift), color="0.6", linewidth=0.5, linestyle=":")
     rows[0].set_title(title)
     rows[-1].set_xlabel("time (ns)")
     save(plt, figure, path)
@@ -645,7 +645,7 @@ def step_waves(doc, config, record, report):
         time_s, waves = load_waves(run / "read_waves.txt")
         meta = load_pairs(run / "read_meta.txt")
         draw_waves(time_s, waves, 4, meta["sae_count"], f"read testbench at {corner}, first four reads",
-                   doc / f"datasheet_waves_{corner}.png")
+                   doc / f"datasheet_waves_{corner}.png", shift=meta.get("shift", 0.0) * 1e9)
     write(doc / "datasheet_waves.rst", [
         f"From the read testbench's runs at {' and '.join(WAVE_CORNERS)} in the sign-off run "
         f"(``{record.relative_to(ROOT)}/spec/read``), under ripple, with SAE_DLY = 2. "

@@ -105,7 +105,8 @@ def read_results(time_s, waves, meta, words, order):
     previous = RESET_WORD
     for i, address in enumerate(order):
         expected = words[address]
-        word = read_post.judge_word(time_s, clock, dout, supply, i, len(order), sae_count, expected, previous)
+        word = read_post.judge_word(time_s, clock, dout, supply, i, len(order), sae_count, expected, previous,
+                                    shift=read_post.shift_ns(meta), flow_through=bool(meta.get("ft", 0)))
         access = word["access"]
         results.append({"address": address, "expected": expected, "got": word["got"],
                         "bad_bits": word["bad"], "invalid_bits": word["invalid"],
