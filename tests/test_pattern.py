@@ -13,7 +13,7 @@ pattern = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pattern)
 
 SUPPLY = 1.8
-META = {"vdd_dc": SUPPLY, "sae_count": 2, "reads": 2}
+META = {"vdd_dc": SUPPLY, "sae_count": 2, "reads": 2, "ft": 0, "pd_start": 0, "shift": 0.0}
 
 
 def ramp(time, at, width=0.2):
