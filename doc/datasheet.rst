@@ -45,6 +45,17 @@ Pins
    * - SAE_DLY[2:0]
      - input
      - Sense enable delay k in 5 ns clock cycles. A value of 0 is taken as 1.
+   * - PD
+     - input
+     - Power-down, active high, asynchronous. It turns the wordlines, the
+       reference cell and the OTA tails off at once, parks the latches and
+       stops the sequencer's clock behind the port, so CLK may be stopped
+       while it is high. READ is ignored while PD is high and for N_WAKE = 40
+       clocks after its fall has been synchronised.
+   * - FT
+     - input
+     - Flow-through, a static strap. Low: DOUT is registered at fall k. High:
+       DOUT follows Q from rise k and holds from fall k.
    * - VCLAMP
      - analog input
      - Bitline clamp voltage, 0.3 V. It is decoupled inside by a MIM capacitor.
@@ -54,8 +65,9 @@ Pins
        through an internal PMOS diode.
    * - DOUT[3:0]
      - output
-     - Read data, registered on the falling CLK edge k and held until the
-       next read registers its word.
+     - Read data, registered on the falling CLK edge k (FT low) or passed
+       from rise k and held from fall k (FT high), and held until the next
+       read gives its word. DOUT holds its word through power-down.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V.
@@ -102,6 +114,47 @@ about the on-current from X while IDLE is high. IDLE is the inverted far
 end of a replica wordline, so the standing current stops when the selected
 wordline reaches its far end.
 
+Power-down
+----------
+
+PD acts on the analog blocks without a clock. The row decoder gates WLEN and
+IDLE low and drives the reference wordline RWL low, so no cell is on. The bias
+cell pulls VBP to VDD, which turns every OTA tail off, opens the path from its
+diode to IBIAS and turns the filter transistor off. The sequencer drives LRST
+low and SAE high, so each latch rests regenerated with no input stage at its
+trip voltage. PD also sets the two flops of the sequencer's synchroniser, which
+close the clock gate at the CLK port and reset the read state, so a read that
+PD interrupts ends with an unspecified word in DOUT, never an unknown level.
+The bias source is expected to sleep with the macro; in the testbenches it is
+a kit NMOS mirror, which drops into triode when the path opens.
+
+After PD falls, the synchroniser releases the read state at the second rising
+CLK edge. WAKE, inside the macro, stays high for N_WAKE = 40 more clocks, and
+while it is high a wide switch bypasses the bias cell's filter transistor so
+VBP returns quickly. READ is first taken at the rising edge after WAKE falls.
+N_WAKE is 34% longer than the slowest wake-up of the ``wake`` testbench, which
+starts in the power-down state. A PD pulse taken with the clock stopped still
+ends in a synchronised fall. RST_N applied while PD is high leaves the wake-up
+count whole, but RST_N held across PD's fall or applied during the count ends
+it early, so RST_N should stay high from PD's fall until the first read.
+
+.. image:: datasheet_power_down.png
+
+.. include:: datasheet_power_down.rst
+
+Flow-through
+------------
+
+With FT high the DOUT latch is open from rise k to fall k, so DOUT follows Q
+as soon as the sense latches resolve and holds from fall k, half a cycle
+before SAE's fall clears Q. DOUT is not valid between rise k and the access
+time. With FT low DOUT changes only at fall k, as in the registered mode
+described above.
+
+.. image:: datasheet_flow_through.png
+
+.. include:: datasheet_flow_through.rst
+
 Operating conditions
 --------------------
 
@@ -126,7 +179,8 @@ Operating conditions
      - From a source through 1 kohm
    * - IBIAS
      - 10 uA
-     - From a current source with 1 Mohm in parallel
+     - From a current source with 1 Mohm in parallel, or a kit NMOS mirror in
+       the testbenches that enter power-down
    * - CLK
      - 200 MHz
      - Through 50 ohm with 200 ps edges

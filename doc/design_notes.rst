@@ -286,3 +286,125 @@ setup slack against its 2.1 ns budget. The final figures are
 those of the ``flow`` testbench, whose thinnest path is WLEN's fall from the
 falling-edge toggle (0.05 ns at ss_n40C_1v60), an edge that the read path only
 needs before the next read.
+
+Power-down
+----------
+
+The first wake-up count, 16 clocks, was too short. In the read testbench's run
+under ripple at tt (``signoff sim signoff/tatrom.toml read --corner tt --at
+sae_count=2``) the first read after wake-up, a 0x0, came back as 0xF, and in the
+``wake`` testbench at fs VBP was still settling 251 ns after PD's fall. WAKE
+fell 87.5 ns after PD, while VBP still slewed down from VDD at about
+15 mV/ns (the 10 uA bias discharging about 0.6 pF), and at ss VBP was 0.11 V
+from its final value when the bypass opened, so the rest settled through the
+filter transistor. The clamp gates followed 140 to 180 ns after PD's fall. The
+count is now 40 clocks, and with the bypass held that long the ``wake``
+testbench gives 118 to 149 ns at the five corners (ss slowest), so the first
+accepted READ comes at least 200 ns after PD's fall, 34% beyond the slowest
+wake-up.
+
+The bias cell's wake bypass was first a PMOS alone. Near VBP's final value its
+body at VDD (VSB about 1.1 V) raises its threshold, so VBP crept for about
+40 ns more and settled to 1% only 208 ns after PD's fall at tt in a scratch
+deck of the bias cell and five conveyors. An NMOS beside it makes the bypass a
+transmission gate. At 2 um that NMOS's junction from VBP to VSS moved the
+rejection at ff from 33.30 to 33.23 dB, so it is 1 um (33.26 dB). The return of
+VBP is bounded by the bias current, since about 0.7 pF must swing 0.94 to
+1.25 V on 10 uA, and the same scratch deck gave 83 to 105 ns to 1% with the
+bypass on throughout. Wider switches gained little.
+
+Minimum-length PMOS pull-ups that are off in power-down leaked about 0.46 uA
+each at fs and 105 C, 0.93 uA for the bias cell's logic. The PD_B, RWL and
+WAKE inverters of the bias cell and the decoder use L = 0.5 um, which brings the
+bias cell to 43 pA in power-down.
+
+The latch's source follower M17 was on while SAE was high. A PD taken during a
+read of 0x0 parks SN at 0.2 V, a decision to 0, and M17 then fights the
+pull-down, so the ``standby`` testbench gave 154.9 uA at tt (about 39 uA a
+latch) against 0.062 uA after PD from idle. A series NMOS on SAE_B now cuts M17
+off while SAE is high, and the same case gives 0.061 uA. In a latch block run
+of a decision to 0 with SAE high for 10 ns of each 40 ns cycle, the average
+current fell from 23.7 to 12.6 uA at tt, and the current while SAE is high from
+44 uA to 1.5 nA. In the layout the new device shares M17's drain; first placed
+0.25 um off, two generated contact columns came 60 nm apart and the merged mcon
+broke rule ct.1_b, so it is centred on M17's contact column.
+
+The standby current is 0.061 uA at tt with the clock stopped. It is 3.9 uA at
+fs and 11.9 uA at ff, both at 105 C (``standby`` testbench, recorded outside
+CI), where the subthreshold leakage of the array, the sequencer and the
+conveyors sets it.
+
+Row decoder in power-down
+-------------------------
+
+WLEN is gated by a NAND2 with PD_B and buffered inside the decoder. With the
+first sizing (NAND 1.68/1.26, buffer 2.1/4.2) the far end of a wordline rose 23
+to 56 ps later at ss and fs, because the two stages cost more than the
+sequencer's buffer gained from its lighter load (about 115 ps). Both stages are
+now skewed for the rising edge, and the far end rises no later than before at
+every corner (scratch deck of the decoder from an ideal 200 ps edge, ss 686 to
+629 ps, fs 465 to 464 ps). The fall is slower, 827 to 1139 ps at ss, and IDLE's
+rise 1014 to 1353 ps, which costs nothing at the read cycle.
+
+The wordline now rises earlier against the column select. The sequencer drives
+WLEN, SAE and LRST from registers on the clock gate's own output, 0.35 ns ahead
+of the tree that clocks ROW and CSEL, and WLEN drives one gate instead of 16.
+In the read testbench's run under ripple at fs (``signoff sim
+signoff/tatrom.toml read --corner ss,fs --at sae_count=2`` on 43b94a1), all four
+X fall together 0.8 ns after rise 0 of a read of 0xA after 0x5, by up to 55 mV,
+before either wordline reaches 0.8 V, when the column select changes. The X
+budget is judged from the selected wordline's 50% rise at its driver, which now
+comes before that dip has recovered, so ``x_dip_mv`` reads 48.5 mV at fs against
+50 mV, where it read 33.0 mV before. No cell current causes it.
+
+Sequencer in power-down
+-----------------------
+
+The stock two-level clock tree behind the port's clock gate put 0.91 ns of
+latency on every output at ss, and the gate (0.38 ns) plus the tree (0.52 ns)
+failed every output. Letting the gate drive all 35 sinks gave a 0.5 ns edge and
+a slow clock-to-output. The RTL now places one clkbuf_16 behind the gate and the
+flow builds no tree, and the registers of SAE, LRST and WLEN take the gate's own
+output, 0.35 ns earlier.
+
+DOUT's clock gate on that tree made DOUT leave 3.0 ns after fall k against
+2.3 ns. It takes the port's CLK instead, 1.2 ns earlier, and its enable is held
+low in power-down so DOUT does not move. Its input stage therefore toggles with
+the clock in power-down. The ``read`` testbench's run under ripple at tt
+(``signoff sim`` on fb1a84c) measured 8.5 uA with the clock running, against
+the 20 uA budget.
+
+SAE through or2_2 took 0.90 ns at ss, and a Q_N flop into a nand2 was slower
+still (1.17 ns clock to Q_N). SAE is driven by nand2b_4 with PD inverted, as
+fast as the former buf_2. CSEL0's register, reset to one on a dfbbp, took
+1.25 ns from clock to output, so the bit is stored inverted on a dfrtp and
+driven through inv_4. A multiplexer after ``last_q`` into the DOUT gate's enable
+missed the gate's setup by 0.04 ns, so the enable has a register of its own.
+
+Case analysis with FT low during the flow left the flow-through paths unrepaired
+(-0.37 ns). Only the pin of the DOUT clock select takes a case value during the
+flow, so both modes are repaired, and the timing testbench times each mode
+alone. A variable set in the SDC overwrote the timing testbench's own on the
+flow's second reading of the file, since the SDC is sourced at global scope, so
+the two have different names. RST_N's removal check at the DOUT master latch
+failed by 0.21 ns at ss, because RST_N is released 1 ns after a falling edge,
+next to the latch's closing edge. While RST_N is low the read state keeps the
+DOUT gate shut, so that path is false.
+
+The DOUT latches meet setup by borrowing, and ``report_worst_slack`` then
+returned exactly zero, which hid the real margins. The timing testbench leaves
+out latch endpoints of exactly zero slack, and their borrowed time is checked at
+DOUT itself.
+
+The thinnest setup path after routing is READ into the wordline toggle through
+the start logic, which now also holds the wake-up term, with 0.035 ns at
+ss_n40C_1v60 against the 0.2 ns aimed for.
+
+RST_N clears the wake-up state only while PD is low, which keeps WAKE known
+after a reset from power-up and lets such a reset skip the wait. The cost is
+that an RST_N held across PD's fall, or applied during the count, ends the
+count early. RST_N applied while PD is high leaves it whole.
+
+Icarus 12 returned unknown from ``$isunknown`` on the concatenation of every
+output once WAKE had joined it, with every bit known, so the testbench checks
+each bit.

@@ -6,7 +6,9 @@ were given only the requirements and the plan. Each finding below was shown with
 a failing case. A second review of the plan added cases S1 to S4, the review of
 the first landing L1 to L4, and the review of the plan for the drawn sense core
 V1 to V6. C1 was found by the sweeps of ``make corners``, and F1 by the
-timing testbench of the sequencer's flow. The last
+timing testbench of the sequencer's flow. The review of the drawn core, the
+model and the flow added N1 to N4, and the review of the plan for power-down,
+flow-through and the 1-kbit macro P1 to P7. The last
 column names the test or run that covers each finding, or the pending item that
 stands for it while the covering part is not built.
 
@@ -257,3 +259,96 @@ stands for it while the covering part is not built.
        Access rises by about 0.5 ns (13.65 ns at ss).
      - Rows ``flow_setup``, ``flow_hold`` and ``flow_routed``, and ``read``
        (access, ``q_slack_ns``) on the routed sequencer.
+   * - N1
+     - ``make read`` simulated every leaf cell from its schematic, so a user's
+       read differed from the extracted path that the sign-off run judges.
+     - Minor
+     - ``make read`` builds the sign-off command's extractions and simulates
+       colmux4, conveyor, refmirror and latch from them, and prints the
+       netlist of each block.
+     - ``tests/test_read_word.py``; ``make read ADDR=37`` at tt read 0xF with
+       13.15 ns of access.
+   * - N2
+     - The corners and mismatch records described the sequencer's Yosys gate
+       netlist, before the flow, the clock gate and the move of WLEN.
+     - Minor
+     - Both records are made again on the circuit with the power-down and
+       flow-through modes.
+     - ``doc/corners.rst``, ``doc/mismatch.rst``.
+   * - N3
+     - On a decision to 0 the latch's source follower M17 drew 34 to 42 uA
+       against the feedback pull-down while SAE was high, and would hold it in
+       a latch parked at 0.
+     - Serious
+     - A series NMOS on SAE_B cuts M17 off while SAE is high, in the
+       schematic and the layout.
+     - ``signoff/latch.toml`` (DRC, LVS, ``latch_delay``); row ``standby``
+       after PD in a read of 0x0; ``offset`` at ss.
+   * - N4
+     - WLEN's fall had 0.049 ns of setup slack at ss_n40C_1v60, so any gate
+       added on it would fail the locked setup row.
+     - Serious
+     - PD's gate on WLEN sits in the row decoder, and every output is
+       constrained by what its analog load needs. 0.2 ns of setup slack is
+       aimed for and 0.035 ns is reached, on READ's path into the wordline
+       toggle.
+     - Rows ``flow_setup``, ``flow_hold``, ``flow_routed``; pending item
+       ``setup_slack_aim``.
+   * - P1
+     - In power-down the reference cell (gate at VDD) kept the reference
+       conveyor, its mirror and the four sinks on, the bias filter kept the
+       10 uA flowing and a latch parked at 0 added M17's current, about
+       200 uA against 2 uA.
+     - Serious
+     - The reference cell's gate is the reference wordline RWL, low in
+       power-down. The bias cell opens its diode's path and puts the filter
+       transistor's gate on PD_B. M17 is cut off while SAE is high.
+     - Row ``standby`` (after PD from idle and in a read of 0x0); planted
+       fault ``reference_gate_on_vdd.patch``, caught by it.
+   * - P2
+     - VBP returns 1.1 V through the saturated filter transistor, 0.35 to
+       1.2 us at fs and 105 C, so the first reads would meet starved tails.
+     - Serious
+     - A transmission gate bypasses the filter transistor while WAKE is high
+       and PD low. N_WAKE (40 clocks) is set from the ``wake`` testbench,
+       which starts in the power-down state, with 30% margin at its slowest
+       corner.
+     - Row ``wake`` at every corner; the read rows under ripple start in
+       power-down.
+   * - P3
+     - A PD pulse wholly within a stopped clock was never synchronised, so no
+       wake-up count started.
+     - Serious
+     - PD sets both synchroniser flops asynchronously and RST_N does not
+       clear them.
+     - Row ``logic_bench`` (PD with the clock stopped); the sequencer's
+       Icarus testbench.
+   * - P4
+     - A PD gate on WLEN failed the locked setup row by up to 0.25 ns.
+     - Serious
+     - WLEN is gated in the row decoder; LRST and SAE are parked through
+       their own driver cells (and2b_4, nand2b_4).
+     - Rows ``flow_setup``, ``flow_hold``.
+   * - P5
+     - Flow-through rows at five corners and a power-down start on every read
+       run added 280 to 430 CPU minutes to CI.
+     - Serious
+     - Only the five reads under ripple at SAE_DLY = 2 start in power-down;
+       flow-through at k = 1 runs at ss and fs in CI and at tt, ff and sf in
+       ``make corners``.
+     - The sign-off run's time in the closing record of each landing;
+       ``doc/corners.rst``.
+   * - P6
+     - An ungated clkbuf_16 root draws about 19 uA at 200 MHz, 36 uA with the
+       synchroniser, against 20 uA with the clock running.
+     - Minor
+     - The clock is gated at the CLK port ahead of the tree, and the
+       synchroniser and the DOUT clock gate's input take the port's clock.
+     - Row ``standby_clocked``.
+   * - P7
+     - A flow-through latch closing at rise k+1 closes on the edge that
+       clears Q (hold slack about -0.10 ns at ff).
+     - Minor
+     - The latch is open from rise k and closes at fall k.
+     - Rows ``ft_access``, ``ft_read``, ``flow_hold`` (both DOUT modes
+       timed); row ``logic_bench`` (both values of FT).

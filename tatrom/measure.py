@@ -105,3 +105,13 @@ def logic_level(value, supply):
     if value < 0.2 * supply:
         return 0
     return None
+
+
+def print_figures(lines, result):
+    """A run's report lines, then each figure as name = value for the sign-off command."""
+    for line in lines:
+        print(line)
+    for name, value in result.items():
+        if isinstance(value, float) and math.isinf(value):
+            value = math.nan
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

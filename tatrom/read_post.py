@@ -9,7 +9,7 @@ from pathlib import Path
 from tatrom import timing
 from tatrom.image import BITS, ROOT, load_hex, load_order
 from tatrom.measure import (MeasureError, average, crossings, first_crossing, largest_departure,
-                            load_pairs, load_waves, logic_level, value_at, wave)
+                            load_pairs, load_waves, logic_level, print_figures, value_at, wave)
 from tatrom.stimulus import RIPPLE_DELAY_NS
 
 NS = 1e-9
@@ -233,12 +233,7 @@ def main(argv=None):
     except (OSError, MeasureError, ValueError) as error:
         print(f"read_post: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in result.items():
-        if isinstance(value, float) and math.isinf(value):
-            value = math.nan
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(lines, result)
     return 0
 
 

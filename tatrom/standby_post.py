@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from tatrom.image import ROOT, load_hex
-from tatrom.measure import MeasureError, average, crossings, load_pairs, load_waves, wave
+from tatrom.measure import MeasureError, average, crossings, load_pairs, load_waves, print_figures, wave
 
 NS = 1e-9
 RECORD = ("vdd_dc", "pd_rise", "t_stop", "window", "zero_address")
@@ -80,10 +80,7 @@ def main(argv=None):
     except (OSError, MeasureError, ValueError) as error:
         print(f"standby_post: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(lines, result)
     return 0
 
 

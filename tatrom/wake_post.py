@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tatrom.measure import MeasureError, average, crossings, load_pairs, load_waves, wave
+from tatrom.measure import MeasureError, average, crossings, load_pairs, load_waves, print_figures, wave
 
 NS = 1e-9
 RECORD = ("vdd_dc", "pd_fall", "t_stop", "average")
@@ -92,10 +92,7 @@ def main(argv=None):
     except (OSError, MeasureError, ValueError) as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(lines, result)
     return 0
 
 
