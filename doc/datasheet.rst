@@ -153,7 +153,7 @@ described above.
 
 .. image:: datasheet_flow_through.png
 
-.. include:: datasheet_flow_through.rst
+.. include:: datasheet_flow_through_corners.rst
 
 Operating conditions
 --------------------

@@ -5,19 +5,21 @@ such as the calibration and lens-shading tables of an image sensor. It reads at
 a 25 MHz cycle from a 200 MHz clock while the 1.8 V supply carries 100 mV of
 ripple. Each selected bitline is held at 0.3 V by a regulated-cascode current
 conveyor, and the cell current is copied into a high-impedance sense node. There
-it is compared with half the current of an always-on reference cell, and a
-current-mode latch resolves the difference. The bitline never swings, so the
-decision depends on a current ratio and not on a precharged voltage.
+it is compared with half the current of a reference cell, and a current-mode
+latch resolves the difference. The bitline never swings, so the decision depends
+on a current ratio and not on a precharged voltage. Between frames PD puts the
+macro into power-down, where it draws leakage only, and FT selects a
+flow-through output that gives the word about half a cycle earlier.
 
 ## Block diagram
 
 ```
- CLK RST_N READ ADDR[5:0] SAE_DLY[2:0]                      VCLAMP   IBIAS
+ CLK RST_N READ ADDR[5:0] SAE_DLY[2:0] PD FT                VCLAMP   IBIAS
         |                                                      |        |
- +------v------+ ROW[3:0], WLEN  +-------------+ WL[15:0]    +--v--------v--+
- |  sequencer  |---------------->| row_decoder |-------+     |     bias     |
- | (kit cells) |                 | + replica   |--IDLE-|--+  +------+-------+
- |             |                 +-------------+       |  |         | VBP, VCLAMP
+ +------v------+ ROW[3:0], WLEN, +-------------+ WL[15:0]    +--v--------v--+
+ |  sequencer  | PD              | row_decoder |-------+     |     bias     |<- PD, WAKE
+ | (kit cells) |---------------->| + replica   |--IDLE-|--+  +------+-------+
+ |             |                 +-------------+  RWL  |  |         | VBP, VCLAMP
  |             |                              +--------v--|---------|---------+
  |             | CSEL[3:0]                    |  rom_array 16 x 16 + reference |
  |             |-----------+                  +----+---------------------+----+
@@ -35,21 +37,21 @@ decision depends on a current ratio and not on a precharged voltage.
 
 | Block | Form | Function |
 |---|---|---|
-| `sequencer` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow | Registers the address, runs WLEN, LRST and SAE, registers DOUT through a clock gate that passes only the sampling edge |
-| `row_decoder` | SPICE | Two 2-to-4 static predecoders, 16 `wl_driver` units and a replica wordline that makes IDLE |
+| `sequencer` | SystemVerilog, placed and routed on sky130_fd_sc_hd by the kit's stock OpenROAD flow | Registers the address, runs WLEN, LRST and SAE, holds DOUT in a master and a slave latch on a clock gate (a register at fall k, or open from rise k with FT high), synchronises PD, gates the clock at the port and counts the wake-up (WAKE) |
+| `row_decoder` | SPICE | Two 2-to-4 static predecoders, 16 `wl_driver` units, a replica wordline that makes IDLE, and the power-down gates on WLEN, IDLE and the reference wordline RWL |
 | `wl_driver` | xschem | NAND3 of the predecoded lines and WLEN into three tapered inverters |
-| `rom_array` | SPICE typed from `data/image.hex` | 16 x 16 nfet_01v8 cells (0.42/0.45) and a reference column, with bitline and wordline R and C of a logic-rule cell pitch |
+| `rom_array` | SPICE typed from `data/image.hex` | 16 x 16 nfet_01v8 cells (0.42/0.45) and a reference column whose cell sits on RWL, with bitline and wordline R and C of a logic-rule cell pitch |
 | `colmux4` | xschem, drawn | Four nfet_01v8 pass gates, bit b on column 4b + ADDR[1:0] |
 | `conveyor` | xschem, drawn | PMOS-input 5-transistor OTA driving an nfet_01v8_lvt clamp, pfet_01v8_lvt mirror to the sense node, standing current while IDLE is high |
 | `refmirror` | xschem, drawn | NMOS diode of two units and four single-unit outputs, each sinking I_ref/2 |
-| `latch` | xschem, drawn | Auto-zeroed inverter that holds SN at its trip voltage while LRST is high, regenerating at SAE |
-| `bias` | xschem | PMOS diode for the 10 uA bias, MIM decoupling of VCLAMP and VBP |
+| `latch` | xschem, drawn | Auto-zeroed inverter that holds SN at its trip voltage while LRST is high, regenerating at SAE; its source follower is cut off while SAE is high |
+| `bias` | xschem | PMOS diode for the 10 uA bias, MIM decoupling of VCLAMP and VBP, switches that pull VBP to VDD and open the bias path in power-down, and a bypass of the filter transistor during wake-up |
 
 The leaf schematics were first typed out by short throwaway scripts, not drawn
 in the editor, and are kept and edited as xschem schematics from here on. Those
-of the four drawn blocks have since been redrawn with wires, supplies at top and
-bottom and signal from left to right, while `bias` and `wl_driver` still carry a
-pin label on every terminal. The array, the sequencer's SPICE subcircuit and the
+of the four drawn blocks and `bias` have since been redrawn with wires, supplies
+at top and bottom and signal from left to right, while `wl_driver` still carries
+a pin label on every terminal. The array, the sequencer's SPICE subcircuit and the
 read stimulus are written in the build by committed scripts. The sequencer's
 subcircuit comes from the routed netlist of the flow (`flow/`, `scripts/flow.sh`),
 with its clock tree, inserted buffers and the extracted capacitance of each net.
@@ -77,42 +79,58 @@ and DOUT registers Q and WLEN falls at the falling edge k, so a read takes k + 1
 clock cycles. Raising the wordline two cycles ahead of SAE gives the sense path
 the same timing at every delay.
 
+PD, an asynchronous level, acts at once on the analog side: the decoder holds
+every wordline, IDLE and RWL low, the bias cell pulls VBP to VDD and opens its
+path to IBIAS, and the sequencer drives LRST low and SAE high, so each latch is
+parked regenerated. PD also sets the two synchroniser flops, which close the
+clock gate at the CLK port and reset the read state. After PD's synchronised
+fall WAKE stays high for N_WAKE = 40 clocks, while a switch bypasses the bias
+cell's filter transistor, and READ is first taken at the edge after. With FT high
+the DOUT latch is open from rise k to fall k, so DOUT follows Q as the sense
+latches resolve. With PD and FT low the macro reads exactly as above.
+
 ## Results
 
 Every figure below is from the `signoff run` of `make test` in the clean-clone
-CI run of commit fadcdbb (1428 s on 8 cores, every configuration SIGNOFF PASS,
-18 of 18 rows of `signoff/tatrom.toml`), which gave the same figures as an
-earlier run of the same circuits on efd66c6. In the read, offset,
-psrr, stability and model testbenches colmux4, conveyor, refmirror and latch are
-simulated from their extracted layouts (capacitance), the sequencer from its
-routed netlist with the extracted capacitance of each net, and bias, the
-wordline driver, the row decoder and the array are schematics with junction
-areas and estimated wire loads. The sign-off command words such a row "met on
-the schematic" because some blocks of the run are schematics.
+CI run of commit f17f83d (2571 s on 8 cores, 253 CPU minutes, every
+configuration SIGNOFF PASS, 23 of 23 rows of `signoff/tatrom.toml`). In the
+read, standby, wake, offset, psrr, stability and model testbenches colmux4,
+conveyor, refmirror and latch are simulated from their extracted layouts
+(capacitance), the sequencer from its routed netlist with the extracted
+capacitance of each net, and bias, the wordline driver, the row decoder and the
+array are schematics with junction areas and estimated wire loads. The sign-off
+command words such a row "met on the schematic" because some blocks of the run
+are schematics. The five reads under ripple at SAE_DLY = 2 start in power-down
+with the clock running, so their rows also cover the wake-up.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.65 ns | ss | extracted sense path, routed sequencer | met |
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.59 ns | ss | extracted sense path, routed sequencer | met |
 | Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
 | Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path, routed sequencer | met |
-| Supply current in continuous reads | at most 1.2 mA | 0.628 mA | tt | extracted sense path, routed sequencer | met |
+| Supply current in continuous reads | at most 1.2 mA | 0.631 mA | tt | extracted sense path, routed sequencer | met |
 | Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 33.3 dB | ff | extracted sense path, 16 drains on the bitline | met |
 | Clamp phase margin at I_on, full bitline | at least 55 deg | 104.6 deg | ff | extracted sense path, 16 drains on the bitline | met |
-| Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.093 | ss | extracted sense path | met |
-| Model settling against transistors | within 15% | 0.78% | ff | model against the extracted sense path | met |
+| Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.091 | ss | extracted sense path | met |
+| Model settling against transistors | within 15% | 0.85% | sf | model against the extracted sense path | met |
 | Sequencer bench around the model, failed checks | 0 | 0 | Icarus, parameters at tt | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL | met |
-| Setup slack after routing, 5% derate | at least 0 ns | 0.049 ns | ss_n40C_1v60 | routed, extracted RC | met |
-| Hold slack after routing, 5% derate | at least 0 ns | 0.234 ns | ss_n40C_1v60 | routed, extracted RC | met |
+| Setup slack after routing, 5% derate | at least 0 ns | 0.005 ns | ss_n40C_1v60 | routed, extracted RC | met |
+| Hold slack after routing, 5% derate | at least 0 ns | 0.057 ns | ff_n40C_1v95 | routed, extracted RC | met |
 | Router violations | 0 | 0 | | routed | met |
 | Rejection, stretch | at least 26 dB | 33.3 dB | ff | extracted sense path | met |
-| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.66 ns | ss | extracted sense path, routed sequencer | unmet (8.09 ns at the best corner) |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.59 ns | ss | extracted sense path, routed sequencer | unmet (8.02 ns at the best corner) |
 | Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
-| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.04 ns | ss | extracted sense path, routed sequencer | met |
-| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 33.0 mV | fs | extracted sense path | met |
+| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.17 ns | ss | extracted sense path, routed sequencer | met |
+| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 49.3 mV | tt | extracted sense path, routed sequencer | met |
 | OTA tail headroom above VDSAT (own row) | at least 40 mV | 105 mV | sf | extracted conveyor | met |
 | Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
 | Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
+| Standby current, PD high, clock stopped (own row) | at most 2 uA | 0.061 uA | tt | extracted sense path, routed sequencer | met |
+| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 8.54 uA | tt | extracted sense path, routed sequencer | met |
+| Wake-up, PD's fall to VBP and every clamp gate within 1% (own row) | at most 246 ns | 149 ns | ss | extracted sense path, routed sequencer | met |
+| Flow-through access at SAE_DLY = 1, under ripple (own row) | at most 8 ns | 7.01 ns | ss | extracted sense path, routed sequencer | met (6.48 ns at fs) |
+| Flow-through, sixteen words at SAE_DLY = 1 (own row) | 0 bit errors | 0 | ss and fs | extracted sense path, routed sequencer | met |
 
 The read testbench centres the ripple on 1.67, 1.8 and 1.93 V, while the psrr
 and stability testbenches hold the supply at the corner's own limit (1.62 V at
@@ -133,15 +151,31 @@ the routed sequencer with the slow cold, slow hot and fast Liberty and counts
 the router's violations.
 
 The access time rose from 13.10 to 13.65 ns at ss with the routed sequencer,
-whose DOUT register now takes its clock through a kit clock gate (design notes,
-"Sequencer timing after routing").
+whose DOUT register took its clock through a kit clock gate (design notes,
+"Sequencer timing after routing"). With the power-down logic the DOUT register
+became a master and a slave latch on a gate at the port's clock, and access at
+ss is 13.59 ns. Two margins are thin on this circuit. The setup slack is
+0.005 ns at ss_n40C_1v60, against 0.035 ns when the sequencer was first routed
+with a 16-clock wake-up count, whose start logic held READ's path then. X below
+VCLAMP reads 49.3 mV at
+tt because all four X dip together when the column select changes, and the
+wordline, now driven from a register ahead of the clock tree, rises before that
+dip has recovered (design notes, "Row decoder in power-down").
+
+The standby current is 0.061 uA at tt with the clock stopped, after PD from
+idle and after PD in the middle of a read of 0x0, and 8.5 uA with the clock
+running, mostly the port's clock gate, the synchroniser and the DOUT gate's
+input. N_WAKE is 40 clocks (200 ns), 34% beyond the slowest wake-up of the
+`wake` testbench.
 
 The planted faults were each caught: the conveyor mirror in standard-threshold
-PMOS (schematic and layout alike) by the clamp headroom row; a conveyor mirror
-output unit drawn at 5 um instead of 6 um (schematic and layout alike), which
-moves the model's copy gain A_cv by 8%, by the conveyor's copy error row in
-`signoff/conveyor.toml`; a refmirror output half wired to the diode in the
-layout by LVS; and a row register left out of reset by the reset test.
+PMOS (schematic and layout alike) by the clamp headroom row (-208 mV at sf); a
+conveyor mirror output unit drawn at 5 um instead of 6 um (schematic and layout
+alike), which moves the model's copy gain A_cv by 8%, by the conveyor's copy
+error row in `signoff/conveyor.toml`; a refmirror output half wired to the diode
+in the layout by LVS; a row register left out of reset by the reset test (14
+unknown outputs); and the reference cell's gate left on VDD by the standby row
+(178 uA at tt).
 
 Outside the sign-off run, `make corners` (`doc/corners.rst`) met every row at
 the seven crossings, read back to back at SAE_DLY = 7 without error, and read
@@ -161,10 +195,10 @@ Open items are listed, with their reasons, in `signoff/pending`.
 | `colmux4` | 43.8 um2 | Four unfolded W = 4 gates at a 1.2 um pitch, SEL and X on metal2 rails | Drop at 60 uA, at most 30 mV | 22.4 mV (fs) |
 | `conveyor` | 626.4 um2 | Input pair as halves ABBA, mirror as dummy, M7, M9, M10, M8, dummy in one well, clamp of four fingers beside the mirror, poly resistor and MIM beside the OTA | Copy error of Z against X at I_on, within 5% | +4.07% (ff) |
 | `refmirror` | 370.9 um2 | d A B C D M M M M D C B A d, every finger W = 2, each output's halves symmetric about the diode | Worst output against I_IN/2, within 5% | -0.33% (ss) |
-| `latch` | 63.0 um2 | PMOS and NMOS rows with shared diffusion, reset gate and input inverter either side of SN | SAE at 50% to Q at full swing, at most 1.0 ns | 0.48 ns (ss) |
+| `latch` | 67.0 um2 | PMOS and NMOS rows with shared diffusion, reset gate and input inverter either side of SN, the source follower's series device on its drain | SAE at 50% to Q at full swing, at most 1.0 ns | 0.49 ns (ss) |
 
 The figures are from `signoff run` of each block's configuration on its
-extracted netlist. The pictures, drawn by `scripts/layout_png.py` from the
+extracted netlist, in the CI run of f17f83d. The pictures, drawn by `scripts/layout_png.py` from the
 built GDS (`make layout-png`), show diffusion, poly, local interconnect and the
 metals:
 
@@ -186,7 +220,9 @@ metals:
     make datasheet            # curves and tables of doc/datasheet.rst from the last signoff run's record
 
 `make read` reads the word at ADDR after a word that differs from it in every
-bit, and prints the word and its access time from the clock edge.
+bit, and prints the word and its access time from the clock edge. It simulates
+colmux4, conveyor, refmirror and latch from the sign-off command's extractions
+in `build/pex`, as the sign-off run does, and names the netlist of each block.
 
 `make test` netlists the xschem cells, types the array from the image and the
 fully coded array of the load testbenches, runs the kit's stock OpenROAD flow on
