@@ -273,8 +273,10 @@ stands for it while the covering part is not built.
        netlist, before the flow, the clock gate and the move of WLEN.
      - Minor
      - Both records are made again on the circuit with the power-down and
-       flow-through modes.
-     - ``doc/corners.rst``, ``doc/mismatch.rst``.
+       flow-through modes, except the supply edge sweep of ``make corners``,
+       which was not rerun.
+     - ``doc/corners.rst``, ``doc/mismatch.rst``; pending item
+       ``edge_sweep_rerun``.
    * - N3
      - On a decision to 0 the latch's source follower M17 drew 34 to 42 uA
        against the feedback pull-down while SAE was high, and would hold it in
