@@ -355,7 +355,13 @@ X fall together 0.8 ns after rise 0 of a read of 0xA after 0x5, by up to 55 mV,
 before either wordline reaches 0.8 V, when the column select changes. The X
 budget is judged from the selected wordline's 50% rise at its driver, which now
 comes before that dip has recovered, so ``x_dip_mv`` reads 48.5 mV at fs against
-50 mV, where it read 33.0 mV before. No cell current causes it.
+50 mV, where it read 33.0 mV before. No cell current causes it. In the sign-off
+run of the CI run of f17f83d the worst is 49.3 mV at tt, and ``make corners``
+read 52.2 mV at the slow and hot crossing (ss, 1.62 V, 105 C), a miss of the
+crossing row with every bit correct. The mend is to launch ROW and CSEL from
+the clock gate's own output together with WLEN, which moves the column switch
+0.35 ns earlier, and it needs the flow and every read run again, so it is
+listed as pending.
 
 Sequencer in power-down
 -----------------------
@@ -408,3 +414,11 @@ count early. RST_N applied while PD is high leaves it whole.
 Icarus 12 returned unknown from ``$isunknown`` on the concatenation of every
 output once WAKE had joined it, with every bit known, so the testbench checks
 each bit.
+
+Power-down testbenches
+----------------------
+
+The ``standby`` testbench raises PD 1 ns after fall 5, so that PD comes while the
+read case's sense nodes integrate. At ss LRST had not yet fallen 1 ns after the
+edge, so the post-processor rejected the run in ``make corners`` and no
+figure was recorded there. PD should rise about 2 ns after fall 5.
