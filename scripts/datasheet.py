@@ -679,7 +679,7 @@ def step_flow_through_corners(doc, config, record, report, corners_out="build/co
     the others from make corners."""
     found = {}
     for corner in ("ss", "fs"):
-        figures, _ = run_figures(record, "read", f"{corner}_ft_1.0_sae_count_1.0")
+        figures, _ = run_figures(record, "read", f"{corner}_ft_1_sae_count_1")
         found[corner] = (figures, "sign-off run")
     folder = ROOT / corners_out
     for corner in ("tt", "ff", "sf"):

@@ -177,14 +177,22 @@ in the layout by LVS; a row register left out of reset by the reset test (14
 unknown outputs); and the reference cell's gate left on VDD by the standby row
 (178 uA at tt).
 
-Outside the sign-off run, `make corners` (`doc/corners.rst`) met every row at
-the seven crossings, read back to back at SAE_DLY = 7 without error, and read
-without error with one supply edge at each 0.5 ns step of the read window.
-The thinnest margin of these runs is X on the read of 0xF at fs with the supply
-falling 100 mV 0.5 ns after rise 0: 49.5 mV against the 50 mV budget. `make mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of
-0.074 at tt and 0.089 at ss over 200 samples. The crossings and the mismatch
-ran on commit 2110cc9 with the Yosys gate netlist of the sequencer, before the
-flow existed, and are not rerun on the routed sequencer.
+Outside the sign-off run, `make corners` (`doc/corners.rst`) ran on the
+circuits of f17f83d (the sign-off run's), with its cases started as separate
+concurrent commands. At six crossings every read was correct, with access up
+to 13.60 ns (ss with low passives) and phase margins from 104 deg; X below
+VCLAMP reached 52.2 mV at the slow and hot crossing (ss, 1.62 V, 105 C), a miss
+of the 50 mV crossing row that is listed in `signoff/pending`. The read at
+ff_passive_high timed out under load and was not rerun (pending). Back-to-back
+reads at SAE_DLY = 7 at fs and ss were correct with X up to 30.0 mV.
+Flow-through at SAE_DLY = 1 read every word at tt, ff and sf, with access up to
+6.78 ns (sf), so with the sign-off run's ss and fs it is at most 7.01 ns at every
+locked corner. Standby with the clock stopped was 0.061 uA at tt, 0.030 uA at
+sf, 3.8 uA at fs and 11.6 uA at ff (both 105 C); the ss case was rejected by
+its own post-processor (pending). The supply edge sweep was not rerun; its last
+record, of an earlier circuit, is `doc/corners_edge_sweep.rst`.
+`make mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of 0.070 at tt and
+0.093 at ss over 200 samples, on the same circuits.
 
 Open items are listed, with their reasons, in `signoff/pending`.
 
