@@ -13,7 +13,7 @@
 .csparam vdd_dc={vdd+ripple_dc}
 .csparam sae_count={sae_count}
 
-.options klu method=gear
+.options klu method=gear bypass=1
 
 * supply, one step with a 1 ns edge centred edge_ns after rise 0 of reads 1 and 2
 Vsup vsup 0 pwl(0 {supply_before} {first_edge} {supply_before} {first_edge+1e-9} {supply_after}

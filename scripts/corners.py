@@ -38,7 +38,7 @@ def cases():
     found.append(("back_to_back", "Back-to-back reads at SAE_DLY = 7", ["read_back_to_back"],
                   ["--corner", "fs,ss", "--at", "sae_count=7"]))
     found.append(("flow_through", "Flow-through reads at SAE_DLY = 1", ["read_flow_through"],
-                  ["--corner", "tt,ff,sf", "--at", "sae_count=1", "--at", "ft=1"]))
+                  ["--corner", "tt,ff,sf,fs", "--at", "sae_count=1", "--at", "ft=1"]))
     found.append(("standby", "Standby current with the clock stopped", ["standby"],
                   ["--corner", ",".join(STANDBY_CORNERS)]))
     found.append(("edge_sweep", "One supply edge stepped through the read window", ["read_edge"],
