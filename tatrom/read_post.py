@@ -23,7 +23,13 @@ def load_meta(path):
     for key in RECORD:
         if key not in meta:
             raise MeasureError(f"{path}: no {key}")
-    for key in ("ft", "pd_start"):
+    # records of testbenches that never start in power-down may leave the window out
+    if meta["pd_start"] or "standby_window" in meta:
+        for key in ("standby_window", "wake_clocks"):
+            if key not in meta:
+                raise MeasureError(f"{path}: no {key}")
+    meta.setdefault("standby_window", 0)
+    for key in ("ft", "pd_start", "standby_window"):
         if meta[key] not in (0, 1):
             raise MeasureError(f"{path}: {key} is {meta[key]:g}, not 0 or 1")
     shift = meta["shift"] / NS
@@ -37,7 +43,31 @@ def load_meta(path):
     if abs(delay - timing.shifted_ripple_delay(RIPPLE_DELAY_NS, shift)) > 0.001:
         raise MeasureError(f"{path}: ripple delay {delay:g} ns does not keep the phase of a "
                            f"{RIPPLE_DELAY_NS:g} ns delay against reads moved by {shift:g} ns")
+    check_start(path, meta)
     return meta
+
+
+def check_start(path, meta):
+    """The record's shift, PD fall and standby window are those of the start it names."""
+    recorded = {key: meta[key] / NS for key in ("shift", "pd_fall", "standby_from", "standby_to")}
+    if meta["standby_window"] and not meta["pd_start"]:
+        raise MeasureError(f"{path}: a standby window in a start awake")
+    if meta["pd_start"]:
+        clocks = meta["wake_clocks"]
+        if clocks != round(clocks) or clocks < 1:
+            raise MeasureError(f"{path}: wake_clocks is {clocks:g}, not a whole number of clocks")
+        plan = timing.power_down_start(int(clocks), RIPPLE_DELAY_NS, bool(meta["standby_window"]))
+        expected = {"shift": plan["shift_ns"], "pd_fall": plan["pd_fall_ns"],
+                    "standby_from": plan.get("standby_from_ns", 0.0),
+                    "standby_to": plan.get("standby_to_ns", 0.0)}
+        name = "power-down start with a standby window" if meta["standby_window"] else "short power-down start"
+    else:
+        expected = {"shift": 0.0, "pd_fall": 0.0, "standby_from": 0.0, "standby_to": 0.0}
+        name = "start awake"
+    for key, value in expected.items():
+        if abs(recorded[key] - value) > 0.001:
+            raise MeasureError(f"{path}: {key} of {recorded[key]:g} ns, where a {name} "
+                               f"has {value:g} ns")
 
 
 def shift_ns(meta):
@@ -100,7 +130,7 @@ def judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previou
 
 def standby_current(time, current, meta):
     """Average supply current over the standby window of a power-down start, in uA."""
-    if not meta["pd_start"]:
+    if not meta["standby_window"]:
         return math.nan
     start, stop = meta["standby_from"], meta["standby_to"]
     periods = (stop - start) / NS / timing.RIPPLE_NS

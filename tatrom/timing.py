@@ -76,30 +76,39 @@ def shifted_ripple_delay(delay_ns, shift_ns):
     return math.fmod(delay_ns + shift_ns, RIPPLE_NS)
 
 
-def power_down_start(n_wake, ripple_delay_ns):
+def power_down_start(n_wake, ripple_delay_ns, standby_window=True):
     """Clock plan of reads that begin in power-down with the clock running.
 
     PD falls 1 ns after falling edge pd_clock, so the synchroniser's second flop
     takes the fall at rising edge pd_clock + 2. WAKE falls at the rising edge
     N_WAKE clocks later, which still sees it high, so READ is first taken at the
-    edge after. The standby window is one ripple
-    period that starts after the settling time and after the ripple's own delay,
-    so it holds exactly one period of the square wave. READ is raised once after
-    the window, before PD falls, and again halfway through the wake-up count.
+    edge after. READ is raised once while PD is high, after RST_N's release, and
+    again halfway through the wake-up count.
+
+    With standby_window the standby window is one ripple period that starts after
+    the settling time and after the ripple's own delay, so it holds exactly one
+    period of the square wave, and the first READ follows it. Without it PD falls
+    as soon as a READ can be ignored after reset, from the power-down state that
+    the operating point leaves.
     """
-    for pd_clock in range(int(STANDBY_SETTLE_NS / CLOCK_NS) + 3, 10000):
+    for pd_clock in range(SYNC_CLOCKS + 1, 10000):
         accept = pd_clock + SYNC_CLOCKS + n_wake + ACCEPT_AFTER_WAKE_CLOCKS
         shift = (accept - FIRST_READ_CLOCK) * CLOCK_NS
         delay = shifted_ripple_delay(ripple_delay_ns, shift)
-        window = max(STANDBY_SETTLE_NS, delay)
         ignored = pd_clock - 1
-        if change(ignored) - EDGE_NS / 2 < window + RIPPLE_NS:
+        raised = change(ignored) - EDGE_NS / 2
+        if raised < RESET_RELEASE_NS + EDGE_NS:
             continue
-        return {"shift_ns": shift, "ripple_delay_ns": delay,
-                "standby_from_ns": window, "standby_to_ns": window + RIPPLE_NS,
+        window = max(STANDBY_SETTLE_NS, delay)
+        if standby_window and raised < window + RIPPLE_NS:
+            continue
+        plan = {"shift_ns": shift, "ripple_delay_ns": delay,
                 "read_in_standby_clock": ignored, "pd_fall_ns": fall(pd_clock) + 1.0,
                 "read_in_wake_clock": pd_clock + SYNC_CLOCKS + n_wake // 2,
                 "accept_clock": accept}
+        if standby_window:
+            plan.update(standby_from_ns=window, standby_to_ns=window + RIPPLE_NS)
+        return plan
     raise ValueError("no power-down start fits")
 
 

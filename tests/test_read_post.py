@@ -35,11 +35,14 @@ def awake_meta(reads=2, sae_count=2, ft=0):
             f"ripple_delay {RIPPLE_DELAY_NS * 1e-9}\nstandby_from 0\nstandby_to 0\npd_fall 0\n")
 
 
-def power_down_meta(plan, reads=2):
+def power_down_meta(plan, reads=2, n_wake=48):
     delay = timing.shifted_ripple_delay(RIPPLE_DELAY_NS, plan["shift_ns"])
-    return (f"vdd_dc 1.8\nsae_count 2\nreads {reads}\nft 0\npd_start 1\nshift {plan['shift_ns'] * 1e-9}\n"
-            f"ripple_delay {delay * 1e-9}\nstandby_from {plan['standby_from_ns'] * 1e-9}\n"
-            f"standby_to {plan['standby_to_ns'] * 1e-9}\npd_fall {plan['pd_fall_ns'] * 1e-9}\n")
+    window = "standby_from_ns" in plan
+    return (f"vdd_dc 1.8\nsae_count 2\nreads {reads}\nft 0\npd_start 1\nstandby_window {int(window)}\n"
+            f"shift {plan['shift_ns'] * 1e-9}\nripple_delay {delay * 1e-9}\n"
+            f"standby_from {plan.get('standby_from_ns', 0) * 1e-9}\n"
+            f"standby_to {plan.get('standby_to_ns', 0) * 1e-9}\npd_fall {plan['pd_fall_ns'] * 1e-9}\n"
+            f"wake_clocks {n_wake}\n")
 
 
 def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_bit=None, dip_mv=20.0,
@@ -244,17 +247,19 @@ def test_time_running_backwards_fails(tmp_path):
 
 
 PLAN = timing.power_down_start(48, RIPPLE_DELAY_NS)
+SHORT = timing.power_down_start(48, RIPPLE_DELAY_NS, standby_window=False)
 
 
-def power_down_run(standby_ua=5.0):
-    """The known-answer reads moved by the plan's shift, with a standby current in the window."""
-    time, waves = synthetic(shift=PLAN["shift_ns"])
+def power_down_run(standby_ua=5.0, plan=PLAN):
+    """The known-answer reads moved by the plan's shift, with a standby current before PD falls."""
+    time, waves = synthetic(shift=plan["shift_ns"])
     t = time * 1e9
-    inside = (t >= PLAN["standby_from_ns"]) & (t <= PLAN["standby_to_ns"])
-    waves["i(vsup)"] = np.where(t < PLAN["pd_fall_ns"], -standby_ua * 1e-6, -0.6e-3)
-    # charge drawn while settling, before the window, must not count
-    waves["i(vsup)"] = np.where(t < PLAN["standby_from_ns"] - 5, -200e-6, waves["i(vsup)"])
-    assert inside.any()
+    waves["i(vsup)"] = np.where(t < plan["pd_fall_ns"], -standby_ua * 1e-6, -0.6e-3)
+    if "standby_from_ns" in plan:
+        inside = (t >= plan["standby_from_ns"]) & (t <= plan["standby_to_ns"])
+        # charge drawn while settling, before the window, must not count
+        waves["i(vsup)"] = np.where(t < plan["standby_from_ns"] - 5, -200e-6, waves["i(vsup)"])
+        assert inside.any()
     return time, waves
 
 
@@ -279,20 +284,75 @@ def test_the_shift_comes_from_the_record(tmp_path, capsys):
     assert code != 0 or figures["bit_errors"] > 0
 
 
+def test_a_short_start_keeps_the_figures_and_has_no_standby(tmp_path, capsys):
+    write(tmp_path, *synthetic())
+    awake = run(tmp_path, capsys)[1]
+    write(tmp_path, *power_down_run(plan=SHORT), meta=power_down_meta(SHORT))
+    code, figures = run(tmp_path, capsys)
+    assert code == 0
+    assert figures["bit_errors"] == 0
+    assert math.isnan(figures["standby_clocked_ua"])
+    assert figures["start_shift_ns"] == pytest.approx(SHORT["shift_ns"])
+    assert figures["start_shift_ns"] < PLAN["shift_ns"]
+    for name in ("access_ns", "q_slack_ns", "x_dip_mv", "idd_ma", "ripple_phase_worst_ns"):
+        assert figures[name] == pytest.approx(awake[name], abs=1e-3)
+
+
+def test_a_record_without_the_window_flag_from_an_awake_testbench_is_read(tmp_path, capsys):
+    # the supply edge testbench never starts in power-down and writes no flag
+    write(tmp_path, *synthetic(), meta=awake_meta())
+    assert "standby_window" not in awake_meta()
+    code, figures = run(tmp_path, capsys)
+    assert code == 0 and math.isnan(figures["standby_clocked_ua"])
+
+
+def replaced(meta, key, value):
+    lines = [f"{key} {value}" if line.split()[0] == key else line for line in meta.splitlines()]
+    assert lines != meta.splitlines()
+    return "\n".join(lines) + "\n"
+
+
 def test_a_record_that_contradicts_itself_fails(tmp_path, capsys):
     time, waves = power_down_run()
-    wrong_delay = power_down_meta(PLAN).replace(
-        f"ripple_delay {timing.shifted_ripple_delay(RIPPLE_DELAY_NS, PLAN['shift_ns']) * 1e-9}",
-        f"ripple_delay {RIPPLE_DELAY_NS * 1e-9}")
-    no_shift = power_down_meta(PLAN).replace(f"shift {PLAN['shift_ns'] * 1e-9}", "shift 0")
-    half_clock = power_down_meta(PLAN).replace(f"shift {PLAN['shift_ns'] * 1e-9}",
-                                               f"shift {(PLAN['shift_ns'] + 2.5) * 1e-9}")
-    short_window = power_down_meta(PLAN).replace(f"standby_to {PLAN['standby_to_ns'] * 1e-9}",
-                                                 f"standby_to {(PLAN['standby_to_ns'] - 20) * 1e-9}")
-    for meta in (wrong_delay, no_shift, half_clock, short_window, "vdd_dc 1.8\nsae_count 2\nreads 2\n"):
-        assert meta != power_down_meta(PLAN)
+    full = power_down_meta(PLAN)
+    wrong_delay = replaced(full, "ripple_delay", RIPPLE_DELAY_NS * 1e-9)
+    no_shift = replaced(full, "shift", 0)
+    half_clock = replaced(full, "shift", (PLAN["shift_ns"] + 2.5) * 1e-9)
+    short_window = replaced(full, "standby_to", (PLAN["standby_to_ns"] - 20) * 1e-9)
+    late_pd = replaced(full, "pd_fall", (PLAN["pd_fall_ns"] + 5) * 1e-9)
+    for meta in (wrong_delay, no_shift, half_clock, short_window, late_pd, "vdd_dc 1.8\nsae_count 2\nreads 2\n"):
         write(tmp_path, time, waves, meta=meta)
         assert run(tmp_path, capsys)[0] != 0
+
+
+def test_a_record_whose_start_is_not_the_one_it_names_fails(tmp_path, capsys):
+    window, short = power_down_meta(PLAN), power_down_meta(SHORT)
+    cases = [
+        (power_down_run(), replaced(window, "standby_window", 0)),
+        (power_down_run(plan=SHORT), replaced(short, "standby_window", 1)),
+        (power_down_run(plan=SHORT), replaced(short, "standby_from", PLAN["standby_from_ns"] * 1e-9)),
+        (power_down_run(plan=SHORT), replaced(short, "pd_fall", PLAN["pd_fall_ns"] * 1e-9)),
+        (power_down_run(), replaced(window, "wake_clocks", 40)),
+        (synthetic(), replaced(awake_meta(), "pd_fall", PLAN["pd_fall_ns"] * 1e-9)),
+        (synthetic(), replaced(awake_meta(), "standby_to", PLAN["standby_to_ns"] * 1e-9)),
+        (synthetic(), awake_meta() + "standby_window 1\nwake_clocks 48\n"),
+    ]
+    for (time, waves), meta in cases:
+        write(tmp_path, time, waves, meta=meta)
+        assert run(tmp_path, capsys)[0] != 0
+
+
+def test_a_garbled_or_missing_window_flag_fails(tmp_path, capsys):
+    time, waves = power_down_run()
+    full = power_down_meta(PLAN)
+    without_flag = "".join(line + "\n" for line in full.splitlines() if not line.startswith("standby_window"))
+    without_clocks = "".join(line + "\n" for line in full.splitlines() if not line.startswith("wake_clocks"))
+    for meta in (replaced(full, "standby_window", "yes"), replaced(full, "standby_window", 0.5),
+                 replaced(full, "standby_window", "nan"), replaced(full, "wake_clocks", 47.5),
+                 without_flag, without_clocks, full.replace("standby_window 1", "standby_window")):
+        write(tmp_path, time, waves, meta=meta)
+        code, figures = run(tmp_path, capsys)
+        assert code != 0 and figures == {}
 
 
 def test_a_read_taken_in_power_down_is_an_error(tmp_path, capsys):

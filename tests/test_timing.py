@@ -70,15 +70,15 @@ def test_wake_clocks_come_from_the_rtl(tmp_path):
         timing.wake_clocks(tmp_path / "missing.sv")
 
 
+@pytest.mark.parametrize("window", [True, False])
 @pytest.mark.parametrize("n_wake", [20, 48, 64])
-def test_power_down_start_plan(n_wake):
-    plan = timing.power_down_start(n_wake, RIPPLE_DELAY_NS)
+def test_power_down_start_plan(n_wake, window):
+    plan = timing.power_down_start(n_wake, RIPPLE_DELAY_NS, window)
     clocks = plan["shift_ns"] / timing.CLOCK_NS
     assert clocks == pytest.approx(round(clocks))
-    assert plan["standby_to_ns"] - plan["standby_from_ns"] == pytest.approx(timing.RIPPLE_NS)
-    assert plan["standby_from_ns"] >= max(timing.STANDBY_SETTLE_NS, plan["ripple_delay_ns"])
     ignored = timing.change(plan["read_in_standby_clock"])
-    assert plan["standby_to_ns"] < ignored < plan["pd_fall_ns"]
+    assert timing.RESET_RELEASE_NS + timing.EDGE_NS < ignored - timing.EDGE_NS / 2
+    assert ignored < plan["pd_fall_ns"]
     # PD falls 1 ns after a falling clock edge
     assert (plan["pd_fall_ns"] - timing.fall(0) - 1.0) % timing.CLOCK_NS == pytest.approx(0.0, abs=1e-9)
     synchronised = round((plan["pd_fall_ns"] - 1.0 - timing.fall(0)) / timing.CLOCK_NS) + timing.SYNC_CLOCKS
@@ -88,8 +88,44 @@ def test_power_down_start_plan(n_wake):
 
 
 @pytest.mark.parametrize("n_wake", [20, 48, 64])
-def test_power_down_start_keeps_the_ripple_phase(n_wake):
+def test_the_standby_window_is_one_ripple_period_ahead_of_the_ignored_read(n_wake):
     plan = timing.power_down_start(n_wake, RIPPLE_DELAY_NS)
+    assert plan["standby_to_ns"] - plan["standby_from_ns"] == pytest.approx(timing.RIPPLE_NS)
+    assert plan["standby_from_ns"] >= max(timing.STANDBY_SETTLE_NS, plan["ripple_delay_ns"])
+    assert plan["standby_to_ns"] < timing.change(plan["read_in_standby_clock"]) - timing.EDGE_NS / 2
+
+
+def test_power_down_start_at_40_wake_clocks():
+    window = timing.power_down_start(40, RIPPLE_DELAY_NS)
+    short = timing.power_down_start(40, RIPPLE_DELAY_NS, standby_window=False)
+    assert window["pd_fall_ns"] == pytest.approx(128.6)
+    assert window["shift_ns"] == pytest.approx(320.0)
+    assert window["standby_from_ns"] == pytest.approx(40.0)
+    # RST_N is taken at rise 3, READ is ignored at rise 4 and PD falls after fall 5
+    assert short["read_in_standby_clock"] == 4
+    assert short["pd_fall_ns"] == pytest.approx(28.6)
+    assert short["read_in_wake_clock"] == 27
+    assert short["accept_clock"] == 48
+    assert short["shift_ns"] == pytest.approx(220.0)
+    assert short["ripple_delay_ns"] == pytest.approx(220.08 - 2 * timing.RIPPLE_NS)
+    assert "standby_from_ns" not in short and "standby_to_ns" not in short
+
+
+@pytest.mark.parametrize("n_wake", [20, 48, 64])
+def test_both_starts_hold_the_same_clocks_ahead_of_the_first_read(n_wake):
+    window = timing.power_down_start(n_wake, RIPPLE_DELAY_NS)
+    short = timing.power_down_start(n_wake, RIPPLE_DELAY_NS, standby_window=False)
+    moved = window["shift_ns"] - short["shift_ns"]
+    assert 0 < moved and moved / timing.CLOCK_NS == pytest.approx(round(moved / timing.CLOCK_NS))
+    assert window["pd_fall_ns"] - short["pd_fall_ns"] == pytest.approx(moved)
+    for key in ("read_in_standby_clock", "read_in_wake_clock", "accept_clock"):
+        assert (window[key] - short[key]) * timing.CLOCK_NS == pytest.approx(moved)
+
+
+@pytest.mark.parametrize("window", [True, False])
+@pytest.mark.parametrize("n_wake", [20, 48, 64])
+def test_power_down_start_keeps_the_ripple_phase(n_wake, window):
+    plan = timing.power_down_start(n_wake, RIPPLE_DELAY_NS, window)
     shifted = timing.ripple_phases(plan["ripple_delay_ns"], 16, 2, plan["shift_ns"])
     awake = timing.ripple_phases(RIPPLE_DELAY_NS, 16, 2)
     for row, reference in zip(shifted, awake):
