@@ -34,8 +34,9 @@
 .csparam standby_to={window*standby_to}
 .csparam pd_fall={pd_fall}
 
-* the whole circuit has some 2,000 transistors: KLU and gear halve the time at sf
-.options klu method=gear
+* the whole circuit has some 2,000 transistors: KLU and gear halve the time at sf,
+* and bypass takes a fifth off the rest
+.options klu method=gear bypass=1
 
 * supply, square ripple at 13 MHz with 1 ns edges
 Vsup vsup 0 pulse({vdd+ripple_dc-ripple_pp/2} {vdd+ripple_dc+ripple_pp/2} {ripple_delay} 1n 1n 37.4615n {ripple_period})
