@@ -9,8 +9,9 @@
 .include $ROOT/spice/tatrom.spice
 
 * the read starts at rise 4 (20.1 ns) with SAE_DLY = 2, LRST falls at fall 5 (27.6 ns)
-* and PD rises 1 ns later, while the sense nodes integrate; the clock stops after fall 5
-.param pd_rise=28.6n
+* and PD rises 2 ns later, while the sense nodes integrate; the clock stops after fall 5.
+* at ss LRST falls more than 1 ns after the edge, so PD must not come sooner
+.param pd_rise=29.6n
 .param t_stop={pd_rise + settle_us*1e-6}
 .csparam vdd_dc={vdd}
 .csparam pd_rise={pd_rise}
@@ -18,7 +19,7 @@
 .csparam window={window_us*1e-6}
 .csparam zero_address={zero_address}
 
-.options klu method=gear
+.options klu method=gear bypass=1
 
 * one clean supply for each copy of the macro
 Vidle vdd_idle 0 {vdd}

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from tatrom.image import ROOT, load_hex
-from tatrom.measure import MeasureError, average, crossings, load_pairs, load_waves, print_figures, wave
+from tatrom.measure import (MeasureError, average, crossings, first_crossing, load_pairs, load_waves,
+                            print_figures, value_at, wave)
 
 NS = 1e-9
 RECORD = ("vdd_dc", "pd_rise", "t_stop", "window", "zero_address")
@@ -46,14 +47,20 @@ def figures(time, waves, meta, words):
         raise MeasureError(f"address {address} holds 0x{words[address]:X}, not 0x0")
     supply = meta["vdd_dc"]
     pd_rise = meta["pd_rise"]
-    if not crossings(time, wave(waves, "v(pd)"), supply / 2, +1, pd_rise - 1 * NS, pd_rise + 1 * NS):
+    pd_at = first_crossing(time, wave(waves, "v(pd)"), supply / 2, +1, pd_rise - 1 * NS, pd_rise + 1 * NS)
+    if math.isnan(pd_at):
         raise MeasureError("PD does not rise where the record says")
-    # the read case must have PD arrive while its sense nodes integrate
-    if not crossings(time, wave(waves, "v(xread.lrst)"), supply / 2, -1, pd_rise - 5 * NS, pd_rise):
+
+    # PD itself pulls LRST low, so a fall after PD's crossing is no read in progress
+    lrst = wave(waves, "v(xread.lrst)")
+    falls = crossings(time, lrst, supply / 2, -1, pd_at - 5 * NS, pd_at)
+    if not falls or value_at(time, lrst, pd_at) > supply / 2:
         raise MeasureError("LRST of the read case does not fall in the 5 ns before PD")
+    if value_at(time, wave(waves, "v(xread.sae)"), pd_at) > supply / 2:
+        raise MeasureError("SAE of the read case is high before PD")
 
     result = {}
-    lines = []
+    lines = [f"read: LRST falls {(pd_at - falls[-1]) / NS:.2f} ns before PD"]
     for case, source in CASES:
         current = -wave(waves, f"i({source})")
         last, before = settled_current(time, current, meta["t_stop"], meta["window"])
