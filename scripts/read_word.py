@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tatrom import read_post  # noqa: E402
+from tatrom import ngspice, read_post  # noqa: E402
 from tatrom.image import load_hex  # noqa: E402
 from tatrom.stimulus import stimulus  # noqa: E402
 
@@ -69,7 +68,6 @@ def deck(folder, entry, temp, addresses, cells):
     body = (ROOT / "benches" / "read.sp").read_text()
     body = body.replace("$ROOT/build/spice/read_stimulus.spice", str(folder / "stimulus.spice"))
     body = body.replace("$ROOT", str(ROOT))
-    body = body.replace(".control", ".control\nset num_threads=1", 1)
     title, rest = body.split("\n", 1)
     ripple_dc = entry.get("params", {}).get("ripple_dc", 0.0)
     header = [
@@ -103,7 +101,7 @@ def main():
 
     folder = Path(tempfile.mkdtemp(prefix="read_", dir=ROOT / "build"))
     (folder / "read.sp").write_text(deck(folder, entry, temp, addresses, cells))
-    run = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, capture_output=True, text=True)
+    run = ngspice.run(folder / "read.sp")
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / "read_waves.txt").exists():
         raise SystemExit(f"ngspice failed, see {folder / 'run.log'}")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tatrom import ngspice
 from tatrom.image import ROOT
 from tatrom.measure import MeasureError, average, first_crossing, load_waves, value_at, wave
 
@@ -33,7 +34,6 @@ PARAMETERS = (
     ("t_idle_rise", "t_idle_rise_ns", 1e9),
 )
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 SOURCES = ("model/tatrom_params.sv", "model/tatrom_path.sv", "model/settling_tb.sv")
 
 # window ends of the block decks, in ns
@@ -261,10 +261,9 @@ class Corner:
     def simulate(self, bench, waves_name):
         deck = self.folder / f"{bench}.sp"
         deck.write_text(self.deck(bench))
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
         waves_path = self.folder / waves_name
         waves_path.unlink(missing_ok=True)
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        run = ngspice.run(deck)
         (self.folder / f"{bench}.log").write_text(run.stdout + run.stderr)
         failed = [line for line in (run.stdout + run.stderr).splitlines()
                   if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
