@@ -418,7 +418,34 @@ each bit.
 Power-down testbenches
 ----------------------
 
-The ``standby`` testbench raises PD 1 ns after fall 5, so that PD comes while the
+The ``standby`` testbench raised PD 1 ns after fall 5, so that PD came while the
 read case's sense nodes integrate. At ss LRST had not yet fallen 1 ns after the
 edge, so the post-processor rejected the run in ``make corners`` and no
-figure was recorded there. PD should rise about 2 ns after fall 5.
+figure was recorded there. PD now rises 2 ns after fall 5, and the
+post-processor checks that LRST fell in the 5 ns before PD's crossing and was
+still low there, and that SAE was low. The run at ss alone (``signoff sim
+signoff/tatrom.toml standby --corner ss`` on 4845241) gave 0.088 uA, after PD
+from idle and in the read case alike.
+
+The ``wake`` testbench held the whole macro with the sequencer's 200 MHz clock
+running, so that clock set every time point of a run that only watches VBP and
+the clamp gates settle. Stand-ins now replace the sequencer and the row decoder
+and drive their outputs from sources with 200 ps edges as the real blocks do:
+LRST low, SAE and WAKE high and RWL and IDLE low in power-down, each moving
+after PD's fall, and WAKE falling at the rise N_WAKE clocks after the
+synchroniser takes that fall. Every other block, load and wire load is the
+macro's own, and a test ties the stand-ins' ports to the top level's and the
+deck's count to the RTL's. At the five locked corners (``signoff sim
+signoff/tatrom.toml wake`` on 4845241) the wake-up is 138.93 ns at tt,
+149.14 ns at ss, 117.89 ns at ff, 138.52 ns at sf and 135.28 ns at fs, which
+round to the whole-macro deck's 139, 149, 118, 139 and 135 ns in the CI run of
+f17f83d, and the run at ss took 20 s of CPU.
+
+Of the read testbench's five runs under ripple that start in power-down, only
+the tt run keeps the window that measures standby with the clock running,
+since that row is judged at tt alone. The deck sees no corner name, so it keeps
+the window where the ripple is centred on 1.8 V, which among the locked corners
+is tt alone. The other four take their operating point with PD high and
+release PD 1 ns after fall 5, with the same wake-up count, the same ignored
+READs (one while PD is high, one halfway through the count) and the same
+sixteen words, so that they end 100 ns sooner (886 ns against 986 ns).

@@ -125,8 +125,9 @@ def record(results, netlists, path, left_out=()):
     if left_out:
         lines += ["Cases of ``make corners`` that this record does not hold, because they were not run "
                   "for it: " + "; ".join(f"{title} (``{name}``)" for name, title in left_out) + ".", ""]
-    for title, command, rows, runs, netlists_used in results:
-        lines += [title, "-" * len(title), "", f"Run ``{' '.join(command)}``. {netlists_used}.", ""]
+    for title, command, made_on, rows, runs, netlists_used in results:
+        lines += [title, "-" * len(title), "",
+                  f"Run ``{' '.join(command)}`` on commit {made_on}. {netlists_used}.", ""]
         if rows is None:
             lines += ["The run left no table of rows.", ""]
         else:
@@ -146,6 +147,15 @@ def record(results, netlists, path, left_out=()):
                                                  for point, figures in mine.items()])
             lines.append("")
     path.write_text("\n".join(lines))
+
+
+def commit():
+    """The commit the runs are made on, marked when the checkout differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "diff", "--name-only", "HEAD"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.split()
+    return head + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
 
 
 def command_of(name, benches, options, jobs, out, schematic):
@@ -182,6 +192,7 @@ def main():
         command = command_of(name, benches, options, args.jobs, args.out, args.schematic)
         print(f"make corners: case {number_of} of {len(chosen)}, {name}: {' '.join(command)}", flush=True)
         start = time.time()
+        (ROOT / args.out / f"{name}.commit").write_text(commit() + "\n")
         with open(ROOT / args.out / f"{name}.log", "w") as log:
             status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
         worst = max(worst, status)
@@ -191,9 +202,11 @@ def main():
     results = []
     for name, title, benches, options in chosen:
         log = ROOT / args.out / f"{name}.log"
-        if not log.exists():
+        made_on = ROOT / args.out / f"{name}.commit"
+        if not log.exists() or not made_on.exists():
             raise SystemExit(f"{name}: no run in {args.out}; run the case first")
         results.append((title, command_of(name, benches, options, args.jobs, args.out, args.schematic),
+                        made_on.read_text().strip(),
                         row_table(ROOT / args.out / name), run_figures(ROOT / args.out / name),
                         netlist_line(log)))
     left_out = [(name, title) for name, title, _, _ in cases() if name not in {c[0] for c in chosen}]
