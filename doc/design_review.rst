@@ -273,10 +273,13 @@ stands for it while the covering part is not built.
        netlist, before the flow, the clock gate and the move of WLEN.
      - Minor
      - Both records are made again on the circuit with the power-down and
-       flow-through modes, except the supply edge sweep of ``make corners``,
-       which was not rerun.
-     - ``doc/corners.rst``, ``doc/mismatch.rst``; pending item
-       ``edge_sweep_rerun``.
+       flow-through modes. The supply edge sweep, the crossing read at
+       ff_passive_high, standby at the five locked corners and flow-through at
+       tt, ff, sf and fs ran later on the same circuits with the testbench
+       changes of 4845241, each into a record of its own.
+     - ``doc/corners.rst``, ``doc/corners_edge_sweep.rst``,
+       ``doc/corners_crossing_ff_passive_high.rst``,
+       ``doc/corners_standby_flow_through.rst``, ``doc/mismatch.rst``.
    * - N3
      - On a decision to 0 the latch's source follower M17 drew 34 to 42 uA
        against the feedback pull-down while SAE was high, and would hold it in
@@ -314,7 +317,9 @@ stands for it while the covering part is not built.
      - A transmission gate bypasses the filter transistor while WAKE is high
        and PD low. N_WAKE (40 clocks) is set from the ``wake`` testbench,
        which starts in the power-down state, with 30% margin at its slowest
-       corner.
+       corner. The testbench holds every analog block of the macro, with
+       stand-ins for the sequencer and the row decoder and WAKE falling N_WAKE
+       clocks after PD's synchronised fall.
      - Row ``wake`` at every corner; the read rows under ripple start in
        power-down.
    * - P3
@@ -335,9 +340,10 @@ stands for it while the covering part is not built.
      - Flow-through rows at five corners and a power-down start on every read
        run added 280 to 430 CPU minutes to CI.
      - Serious
-     - Only the five reads under ripple at SAE_DLY = 2 start in power-down;
-       flow-through at k = 1 runs at ss and fs in CI and at tt, ff and sf in
-       ``make corners``.
+     - Only the five reads under ripple at SAE_DLY = 2 start in power-down,
+       and only the tt one holds the standby window; flow-through at k = 1
+       runs at ss in CI, where its access is longest, and at tt, ff, sf and fs
+       in ``make corners``.
      - The sign-off run's time in the closing record of each landing;
        ``doc/corners.rst``.
    * - P6

@@ -193,6 +193,7 @@ def main():
         print(f"make corners: case {number_of} of {len(chosen)}, {name}: {' '.join(command)}", flush=True)
         start = time.time()
         (ROOT / args.out / f"{name}.commit").write_text(commit() + "\n")
+        (ROOT / args.out / f"{name}.command").write_text(" ".join(command) + "\n")
         with open(ROOT / args.out / f"{name}.log", "w") as log:
             status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
         worst = max(worst, status)
@@ -202,11 +203,10 @@ def main():
     results = []
     for name, title, benches, options in chosen:
         log = ROOT / args.out / f"{name}.log"
-        made_on = ROOT / args.out / f"{name}.commit"
-        if not log.exists() or not made_on.exists():
+        made_on, command = (ROOT / args.out / f"{name}.{suffix}" for suffix in ("commit", "command"))
+        if not log.exists() or not made_on.exists() or not command.exists():
             raise SystemExit(f"{name}: no run in {args.out}; run the case first")
-        results.append((title, command_of(name, benches, options, args.jobs, args.out, args.schematic),
-                        made_on.read_text().strip(),
+        results.append((title, command.read_text().split(), made_on.read_text().strip(),
                         row_table(ROOT / args.out / name), run_figures(ROOT / args.out / name),
                         netlist_line(log)))
     left_out = [(name, title) for name, title, _, _ in cases() if name not in {c[0] for c in chosen}]
