@@ -19,7 +19,9 @@
 .csparam window={window_us*1e-6}
 .csparam zero_address={zero_address}
 
-.options klu method=gear bypass=1
+* no bypass: it holds devices whose voltages barely move at their last evaluation, which
+* put the sub-uA leakage 44% high at tt (0.088 against 0.061 uA)
+.options klu method=gear
 
 * one clean supply for each copy of the macro
 Vidle vdd_idle 0 {vdd}

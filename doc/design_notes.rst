@@ -423,9 +423,14 @@ read case's sense nodes integrate. At ss LRST had not yet fallen 1 ns after the
 edge, so the post-processor rejected the run in ``make corners`` and no
 figure was recorded there. PD now rises 2 ns after fall 5, and the
 post-processor checks that LRST fell in the 5 ns before PD's crossing and was
-still low there, and that SAE was low. The run at ss alone (``signoff sim
-signoff/tatrom.toml standby --corner ss`` on 4845241) gave 0.088 uA, after PD
-from idle and in the read case alike.
+still low there, and that SAE was low, and the run at ss passes it.
+
+With ``bypass=1`` on its options line, as in the read testbench, the standby
+testbench gave 0.0865 uA after PD from idle and 0.0882 uA in the read case at
+tt (``make corners`` on 3604827), against 0.061 uA before. The same tt deck run
+by hand with bypass off gave 0.0612 and 0.0604 uA. Bypass keeps a device's last
+evaluation while its terminal voltages move less than the tolerances, which
+misstates leakage of this size, so the standby testbench runs without it.
 
 The ``wake`` testbench held the whole macro with the sequencer's 200 MHz clock
 running, so that clock set every time point of a run that only watches VBP and
