@@ -101,7 +101,13 @@ capacitance of each net, and bias, the wordline driver, the row decoder and the
 array are schematics with junction areas and estimated wire loads. The sign-off
 command words such a row "met on the schematic" because some blocks of the run
 are schematics. The five reads under ripple at SAE_DLY = 2 start in power-down
-with the clock running, so their rows also cover the wake-up.
+with the clock running, so their rows also cover the wake-up. The tt one holds
+PD high for a ripple period of standby before the wake-up; the other four
+release PD 1 ns after fall 5, with the same wake-up count and the same words.
+The `wake` testbench holds every analog block of the macro, with stand-ins for
+the sequencer and the row decoder that drive their outputs as in power-down
+and after PD's fall, and WAKE falling N_WAKE clocks after the synchroniser
+takes PD's fall.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -182,15 +188,23 @@ circuits of f17f83d (the sign-off run's), with its cases started as separate
 concurrent commands. At six crossings every read was correct, with access up
 to 13.60 ns (ss with low passives) and phase margins from 104 deg; X below
 VCLAMP reached 52.2 mV at the slow and hot crossing (ss, 1.62 V, 105 C), a miss
-of the 50 mV crossing row that is listed in `signoff/pending`. The read at
-ff_passive_high timed out under load and was not rerun (pending). Back-to-back
+of the 50 mV crossing row that is listed in `signoff/pending`. Back-to-back
 reads at SAE_DLY = 7 at fs and ss were correct with X up to 30.0 mV.
-Flow-through at SAE_DLY = 1 read every word at tt, ff and sf, with access up to
-6.78 ns (sf), so with the sign-off run's ss and fs it is at most 7.01 ns at every
-locked corner. Standby with the clock stopped was 0.061 uA at tt, 0.030 uA at
-sf, 3.8 uA at fs and 11.6 uA at ff (both 105 C); the ss case was rejected by
-its own post-processor (pending). The supply edge sweep was not rerun; its last
-record, of an earlier circuit, is `doc/corners_edge_sweep.rst`.
+
+Four of its cases ran again on the same circuits with the testbenches of this
+landing (bypass in the reads, the short power-down start, PD 2 ns after fall 5
+in `standby`), each into a record of its own that names its command and
+commit. The crossing read at ff_passive_high, which had timed out, read every
+word with 13.01 ns of access and X 53.2 mV below VCLAMP, a second miss of the
+crossing row (`doc/corners_crossing_ff_passive_high.rst`). The supply edge
+sweep, 120 reads at fs and ss with a 100 mV edge stepped through the window,
+read every bit correctly, with access up to 13.61 ns and X up to 45.1 mV (both
+at ss; `doc/corners_edge_sweep.rst`). Flow-through at SAE_DLY = 1 read every
+word at tt, ff, sf and fs, with access up to 6.78 ns (sf), so with the
+sign-off run's ss it is at most 7.01 ns at every locked corner. Standby with
+the clock stopped was 0.061 uA at tt, 0.067 uA at ss, 0.030 uA at sf, 3.76 uA
+at fs and 11.6 uA at ff, both of the last at 105 C, where the budget, set at tt,
+does not apply (`doc/corners_standby_flow_through.rst`).
 `make mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of 0.070 at tt and
 0.093 at ss over 200 samples, on the same circuits.
 
