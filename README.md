@@ -92,8 +92,9 @@ latches resolve. With PD and FT low the macro reads exactly as above.
 ## Results
 
 Every figure below is from the `signoff run` of `make test` in the clean-clone
-CI run of commit f17f83d (2571 s on 8 cores, 253 CPU minutes, every
-configuration SIGNOFF PASS, 23 of 23 rows of `signoff/tatrom.toml`). In the
+CI run of commit 04a5937 (4414 s on 8 cores, 428 CPU minutes for the
+whole CI run with its build and tests, every configuration SIGNOFF PASS,
+23 of 23 rows of `signoff/tatrom.toml`). In the
 read, standby, wake, offset, psrr, stability and model testbenches colmux4,
 conveyor, refmirror and latch are simulated from their extracted layouts
 (capacitance), the sequencer from its routed netlist with the extracted
@@ -111,7 +112,7 @@ takes PD's fall.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.59 ns | ss | extracted sense path, routed sequencer | met |
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.60 ns | ss | extracted sense path, routed sequencer | met |
 | Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
 | Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path, routed sequencer | met |
 | Supply current in continuous reads | at most 1.2 mA | 0.631 mA | tt | extracted sense path, routed sequencer | met |
@@ -125,7 +126,7 @@ takes PD's fall.
 | Hold slack after routing, 5% derate | at least 0 ns | 0.057 ns | ff_n40C_1v95 | routed, extracted RC | met |
 | Router violations | 0 | 0 | | routed | met |
 | Rejection, stretch | at least 26 dB | 33.3 dB | ff | extracted sense path | met |
-| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.59 ns | ss | extracted sense path, routed sequencer | unmet (8.02 ns at the best corner) |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.60 ns | ss | extracted sense path, routed sequencer | unmet (8.02 ns at the best corner) |
 | Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
 | Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.17 ns | ss | extracted sense path, routed sequencer | met |
 | X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 49.3 mV | tt | extracted sense path, routed sequencer | met |
@@ -133,10 +134,10 @@ takes PD's fall.
 | Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
 | Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
 | Standby current, PD high, clock stopped (own row) | at most 2 uA | 0.061 uA | tt | extracted sense path, routed sequencer | met |
-| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 8.54 uA | tt | extracted sense path, routed sequencer | met |
-| Wake-up, PD's fall to VBP and every clamp gate within 1% (own row) | at most 246 ns | 149 ns | ss | extracted sense path, routed sequencer | met |
-| Flow-through access at SAE_DLY = 1, under ripple (own row) | at most 8 ns | 7.01 ns | ss | extracted sense path, routed sequencer | met (6.48 ns at fs) |
-| Flow-through, sixteen words at SAE_DLY = 1 (own row) | 0 bit errors | 0 | ss and fs | extracted sense path, routed sequencer | met |
+| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 8.56 uA | tt | extracted sense path, routed sequencer | met |
+| Wake-up, PD's fall to VBP and every clamp gate within 1% (own row) | at most 246 ns | 149 ns | ss | extracted sense path, stand-ins for the sequencer and decoder | met |
+| Flow-through access at SAE_DLY = 1, under ripple (own row) | at most 8 ns | 7.01 ns | ss | extracted sense path, routed sequencer | met |
+| Flow-through, sixteen words at SAE_DLY = 1 (own row) | 0 bit errors | 0 | ss | extracted sense path, routed sequencer | met |
 
 The read testbench centres the ripple on 1.67, 1.8 and 1.93 V, while the psrr
 and stability testbenches hold the supply at the corner's own limit (1.62 V at
@@ -160,7 +161,7 @@ The access time rose from 13.10 to 13.65 ns at ss with the routed sequencer,
 whose DOUT register took its clock through a kit clock gate (design notes,
 "Sequencer timing after routing"). With the power-down logic the DOUT register
 became a master and a slave latch on a gate at the port's clock, and access at
-ss is 13.59 ns. Two margins are thin on this circuit. The setup slack is
+ss is 13.60 ns. Two margins are thin on this circuit. The setup slack is
 0.005 ns at ss_n40C_1v60, against 0.035 ns when the sequencer was first routed
 with a 16-clock wake-up count, whose start logic held READ's path then. X below
 VCLAMP reads 49.3 mV at
@@ -169,7 +170,7 @@ wordline, now driven from a register ahead of the clock tree, rises before that
 dip has recovered (design notes, "Row decoder in power-down").
 
 The standby current is 0.061 uA at tt with the clock stopped, after PD from
-idle and after PD in the middle of a read of 0x0, and 8.5 uA with the clock
+idle and after PD in the middle of a read of 0x0, and 8.56 uA with the clock
 running, mostly the port's clock gate, the synchroniser and the DOUT gate's
 input. N_WAKE is 40 clocks (200 ns), 34% beyond the slowest wake-up of the
 `wake` testbench.
