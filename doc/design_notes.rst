@@ -42,7 +42,7 @@ row's time-out allows 20 minutes.
 
 The reads at sf are the slowest. The flow-through read at SAE_DLY = 1 and sf
 of ``make corners`` timed out at 30 minutes with eight runs on eight cores
-(on 3604827). Its deck, run by hand alone beside three other runs, took
+(on 3604827). Its deck, run by hand as one ngspice process beside three other runs, took
 1,765 s of CPU (29.4 minutes) with ``bypass=1`` and was stopped after more than
 32 minutes without it, so the read bench's time-out is 45 minutes, and the
 sign-off's cost stays to be cut by fewer time points (pending ``ci_time``).
