@@ -41,18 +41,30 @@ module sequencer (
     // toggles in power-down. The tree is one clkbuf_16 placed here, and the
     // flow builds none: two levels of tree behind the gate cost 0.5 ns at ss,
     // and the gate alone gave its 35 sinks a 0.5 ns edge. The registers that
-    // drive SAE, LRST and WLEN take the gate's own output (early_clock), 0.35 ns
-    // ahead of the buffer's at ss; their inputs come from the later clock, so
-    // the skew only helps their hold.
+    // drive SAE, LRST, WLEN, ROW and CSEL take the gate's own output
+    // (early_clock), 0.35 ns ahead of the buffer's at ss; their inputs come
+    // from the later clock or from the ports, so the skew only helps their
+    // hold. ROW and CSEL take a gate of their own with the same enable: their
+    // eight sinks on early_clock put 0.34 ns on SAE's path at ss.
+    //
+    // The tree runs only while something needs it: a READ at the next edge, a
+    // read in progress (busy carries the toggles through fall k+1) or the
+    // wake-up count. An idle tree draws about 104 uA at tt and sets every time
+    // point of a whole-macro run. RST_N needs no edge, since every register it
+    // clears is cleared asynchronously.
     logic clock_enable;
     logic early_clock;
     logic gated_clock;
+    logic select_clock;
+    logic busy;
+    logic waking;
 
-    assign clock_enable = !pd_sync;
+    assign clock_enable = !pd_sync && (READ || busy || waking);
 
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__dlclkp_4  clock_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(early_clock));
     sky130_fd_sc_hd__clkbuf_16 clock_root (.A(early_clock), .X(gated_clock));
+    sky130_fd_sc_hd__dlclkp_2  select_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(select_clock));
 `else
     logic clock_open;
 
@@ -61,8 +73,9 @@ module sequencer (
             clock_open = clock_enable;
     end
 
-    assign early_clock = CLK & clock_open;
-    assign gated_clock = early_clock;
+    assign early_clock  = CLK & clock_open;
+    assign gated_clock  = early_clock;
+    assign select_clock = early_clock;
 `endif
 
     // the synchronised power-down resets the read state, so that a read cut
@@ -74,7 +87,6 @@ module sequencer (
     // wake-up count. PD sets it and only the synchronised fall starts it. RST_N
     // clears it only while PD is low, so that a reset from power-up never waits
     // and a reset during power-down leaves the count whole.
-    logic                 waking;
     logic [WAKE_BITS-1:0] wake_count;
     logic                 wake_clear;
     logic                 wake_reset;
@@ -98,9 +110,7 @@ module sequencer (
             wake_count <= wake_count + 1'b1;
     end
 
-    logic       busy;
-    logic [2:0] count;
-    logic [2:0] delay;
+    logic [2:0] remaining;    // clocks to the read's last, SAE_DLY at the start
     logic [3:0] row_q;
     logic [3:0] column_q;     // bit 0 inverted, so that reset is all zeros
     logic [3:0] column_select;
@@ -113,81 +123,99 @@ module sequencer (
     logic release_toggle, restore_toggle;
 
     logic       last;
+    logic       ready;
     logic       start;
     logic [2:0] next_delay;
-    logic       launch;
 
     // The falling-edge registers act on conditions that a rising-edge register
     // has already decoded from the next state, so their half-cycle paths hold
     // only a flop and a mux.
-    logic       busy_next;
-    logic [2:0] count_next;
-    logic [2:0] delay_next;
-    logic       last_next;
-    logic       release_next;
     logic       last_q;
     logic       release_q;
     logic       dout_gate;
 
+    assign last       = last_q;
+    assign ready      = !waking && (!busy || last);
+    assign next_delay = (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
+
+    // READ, ADDR and SAE_DLY change 1 ns after the falling edge, the latest of
+    // the inputs, so every register that a read's start loads takes its next
+    // state from a mux on start whose two arms are decoded ahead of it: READ
+    // passes the start gate and the mux only. Synthesis knows no arrival times,
+    // and left to itself it put READ five gates deep (0.4 ns short at ss).
+    //
+    // The idle arm: a read in progress counts down, and ends at its last
+    // clock. Each decision compares the count before its step with a
+    // constant, so no adder lies ahead of the compare.
+    logic       advance;
+    logic [2:0] remaining_step;
+    logic       last_idle;
+    logic       release_idle;
+    logic       launch_idle;
+
     // The wordline rises two cycles ahead of SAE at every delay, so a long
     // delay does not leave a cut-off clamp loop 35 ns to drift before the next
     // read, with only 2.5 ns between WLEN's fall and the next rise 0.
-    assign last       = last_q;
-    assign start      = READ && !waking && (!busy || last);
-    assign next_delay = (SAE_DLY == 3'd0) ? 3'd1 : SAE_DLY;
-    assign launch     = start ? (next_delay <= 3'd2)
-                              : (busy && !last && delay >= 3'd3 && count == delay - 3'd3);
+    assign advance        = busy && !last;
+    assign remaining_step = advance ? remaining - 3'd1 : remaining;
+    assign last_idle      = advance && (remaining == 3'd1);
+    assign release_idle   = advance && (remaining == 3'd2);
+    assign launch_idle    = advance && (remaining == 3'd3);
 
-    assign last_next    = busy_next && (count_next == delay_next);
-    assign release_next = busy_next && (count_next == delay_next - 3'd1);
+    // The start arm: count 0 of a read of next_delay clocks, which is never 0,
+    // so the new read cannot be at its last clock yet.
+    logic release_start;
+    logic launch_start;
 
-    always_comb begin
-        busy_next  = busy;
-        count_next = count;
-        delay_next = delay;
-        if (start) begin
-            busy_next  = 1'b1;
-            count_next = 3'd0;
-            delay_next = next_delay;
-        end else if (last) begin
-            busy_next = 1'b0;
-        end else if (busy) begin
-            count_next = count + 3'd1;
-        end
+    assign release_start = (next_delay == 3'd1);
+    assign launch_start  = (next_delay <= 3'd2);
+
+    // the registers whose two arms both vary: remaining, release_q, dout_gate
+    // (which opens on fall k, or on rise k with FT high), ROW, CSEL and WLEN's
+    // rising toggle
+    localparam int SELECTED = 14;
+    logic [SELECTED-1:0] selected_idle;
+    logic [SELECTED-1:0] selected_start;
+    logic [SELECTED-1:0] selected_next;
+
+    assign selected_idle  = {remaining_step, release_idle, FT ? release_idle : last_idle,
+                             row_q, column_q, wordline_on ^ launch_idle};
+    assign selected_start = {next_delay, release_start, FT && release_start,
+                             ADDR[5:2], (4'b0001 << ADDR[1:0]) ^ 4'b0001, wordline_on ^ launch_start};
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__and2_4 start_gate (.A(READ), .B(ready), .X(start));
+
+    for (genvar bit_index = 0; bit_index < SELECTED; bit_index++) begin : start_select
+        sky130_fd_sc_hd__mux2_1 select (.A0(selected_idle[bit_index]), .A1(selected_start[bit_index]),
+                                        .S(start), .X(selected_next[bit_index]));
     end
+`else
+    assign start         = READ && ready;
+    assign selected_next = start ? selected_start : selected_idle;
+`endif
 
     // rising edge
     always_ff @(posedge gated_clock or negedge run_n) begin
         if (!run_n) begin
-            busy           <= 1'b0;
-            count          <= 3'd0;
-            delay          <= 3'd1;
-            row_q          <= 4'd0;
-            column_q       <= 4'b0000;
-            last_q         <= 1'b0;
-            release_q      <= 1'b0;
-            dout_gate      <= 1'b0;
+            busy      <= 1'b0;
+            remaining <= 3'd0;
+            last_q    <= 1'b0;
+            release_q <= 1'b0;
+            dout_gate <= 1'b0;
         end else begin
-            last_q    <= last_next;
-            release_q <= release_next;
-
-            // the DOUT gate opens on fall k, or on rise k with FT high; its
-            // enable has a register of its own because a mux after last_q
-            // missed the gate's setup at ss
-            dout_gate <= FT ? release_next : last_next;
-
-            busy  <= busy_next;
-            count <= count_next;
-            delay <= delay_next;
-
-            if (start) begin
-                row_q    <= ADDR[5:2];
-                column_q <= (4'b0001 << ADDR[1:0]) ^ 4'b0001;
-            end
+            // a dout_gate register of its own, since a mux after last_q missed
+            // the DOUT clock gate's setup at ss
+            busy                              <= start || advance;
+            last_q                            <= !start && last_idle;
+            {remaining, release_q, dout_gate} <= selected_next[13:9];
         end
     end
 
-    // output toggles and sense, on the early clock
+    // output toggles, sense, row and column, on early clocks. ROW and CSEL
+    // leave with WLEN, so the column switch settles while WLEN crosses the
+    // decoder and the wordline rises on a settled bitline; from the later
+    // clock, the switch's 0.3 ns dip of every X fell inside the X window.
     always_ff @(posedge early_clock or negedge run_n) begin
         if (!run_n) begin
             wordline_on    <= 1'b0;
@@ -197,10 +225,17 @@ module sequencer (
             if (last)
                 restore_toggle <= ~restore_toggle;
 
-            if (launch)
-                wordline_on <= ~wordline_on;
+            wordline_on <= selected_next[0];
+            sense_q     <= release_q;
+        end
+    end
 
-            sense_q <= release_q;
+    always_ff @(posedge select_clock or negedge run_n) begin
+        if (!run_n) begin
+            row_q    <= 4'd0;
+            column_q <= 4'b0000;
+        end else begin
+            {row_q, column_q} <= selected_next[8:1];
         end
     end
 
@@ -236,13 +271,28 @@ module sequencer (
     logic [3:0] master_q;
     logic [3:0] slave_d;
 
-    assign slave_d   = FT ? Q : master_q;
+`ifndef SYNTHESIS
+    assign slave_d = FT ? Q : master_q;
+`endif
 
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__xnor2_1  dout_clock_select (.A(CLK), .B(FT), .Y(dout_source));
     sky130_fd_sc_hd__dlclkp_2 dout_clock_gate (.CLK(dout_source), .GATE(dout_gate), .GCLK(dout_clock));
 
+    // the slave's input select as two levels of nand2, since a mux2 took
+    // 0.64 ns at ss between the master and the slave; FT is static, so its
+    // inverter is off every path
+    logic ft_n;
+
+    sky130_fd_sc_hd__inv_1 ft_inverter (.A(FT), .Y(ft_n));
+
     for (genvar index = 0; index < 4; index++) begin : dout_latch
+        logic through_n;
+        logic held_n;
+
+        sky130_fd_sc_hd__nand2_1 through (.A(FT), .B(Q[index]), .Y(through_n));
+        sky130_fd_sc_hd__nand2_1 held (.A(ft_n), .B(master_q[index]), .Y(held_n));
+        sky130_fd_sc_hd__nand2_2 select (.A(through_n), .B(held_n), .Y(slave_d[index]));
         sky130_fd_sc_hd__dlrtn_1 master (.D(Q[index]), .GATE_N(dout_clock), .RESET_B(RST_N), .Q(master_q[index]));
         sky130_fd_sc_hd__dlrtp_1 slave (.D(slave_d[index]), .GATE(dout_clock), .RESET_B(RST_N), .Q(DOUT[index]));
     end

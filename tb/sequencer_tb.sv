@@ -326,6 +326,34 @@ module sequencer_tb;
         end
         idle(10);
 
+        // back to back at SAE_DLY 0, 1, 6 and 7: each READ taken at rise k+1
+        // of the read before, then one READ in the clock after the last read's
+        // rise k+1, when the port's gate has shut the tree
+        for (int set = 0; set < 4; set++) begin
+            logic [2:0] delay;
+            int k;
+            delay = (set == 0) ? 3'd0 : (set == 1) ? 3'd1 : (set == 2) ? 3'd6 : 3'd7;
+            k = (delay == 0) ? 1 : int'(delay);
+            for (int j = 0; j < 4; j++) begin
+                issue_read(6'(16 * j + 5 * set + 2), delay, 1);
+                idle(k - 1);
+            end
+            idle(1);
+            issue_read(6'(13 * set + 7), delay, 1);
+            idle(k + 4);
+        end
+
+        // asynchronous reset while idle, with the tree stopped
+        @(posedge CLK);
+        #2.2;
+        assert_reset_now();
+        expect_reset(half + 1);
+        idle(2);
+        RST_N = 1'b1;
+        idle(2);
+        issue_read(6'd27, 3'd2, 1);
+        idle(6);
+
         // read and delay requests while busy are ignored
         issue_read(6'd37, 3'd6, 1);
         issue_read(6'd12, 3'd2, 0);
