@@ -47,6 +47,92 @@ of ``make corners`` timed out at 30 minutes with eight runs on eight cores
 32 minutes without it, so the read bench's time-out is 45 minutes, and the
 sign-off's cost stays to be cut by fewer time points (pending ``ci_time``).
 
+Integration settings of the whole-circuit testbenches
+-----------------------------------------------------
+
+``bypass=1`` on the options line lets ngspice keep a device's last evaluation
+while its terminal voltages move less than the tolerances. The clean tt read
+and the fs read under ripple were run with it and without it, four ngspice
+processes side by side on eight cores, each with the sign-off's start-up lines,
+from the decks that the sign-off wrote in the CI run of 04a5937 (the circuits
+of 7ba4e4b), with only the options line changed. CPU seconds are the user time
+of ``/usr/bin/time``; the figures are ``read_post``'s on each run's waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - clean tt, bypass off
+     - clean tt, bypass on
+     - fs under ripple, bypass off
+     - fs under ripple, bypass on
+   * - CPU seconds
+     - 1352.71
+     - 1123.55
+     - 1669.45
+     - 1375.53
+   * - time points written
+     - 9822
+     - 9838
+     - 12033
+     - 12024
+   * - bit_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - access_ns
+     - 13.1377
+     - 13.139
+     - 13.2349
+     - 13.2344
+   * - dout_hold_ns
+     - 0.561353
+     - 0.558239
+     - 0.623048
+     - 0.62307
+   * - idd_ma
+     - 0.630526
+     - 0.630431
+     - 0.489214
+     - 0.489169
+   * - q_slack_ns
+     - 1.66837
+     - 1.66495
+     - 1.48334
+     - 1.48342
+   * - x_dip_mv
+     - 45.2522
+     - 45.652
+     - 48.5004
+     - 48.864
+   * - x_rise_mv
+     - 153.748
+     - 153.535
+     - 179.983
+     - 179.821
+   * - ripple_phase_worst_ns
+     - 1.25077
+     - 1.25077
+     - 1.25082
+     - 1.25082
+   * - standby_clocked_ua
+     - nan
+     - nan
+     - nan
+     - nan
+   * - start_shift_ns
+     - 0
+     - 0
+     - 220
+     - 220
+
+Bypass takes 17% of the CPU time of both runs and moves access by 1.3 ps at
+most, the X dip by 0.40 mV and 0.36 mV, and the supply current by 0.02%, so the
+read, supply-edge and wake testbenches run with it. The standby testbench runs
+without it (section Power-down testbenches). ``dout_hold_ns`` was added to
+``read_post`` after these runs and computed afterwards from their waveforms.
+
 Sequencer
 ---------
 

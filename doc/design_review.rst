@@ -7,8 +7,10 @@ a failing case. A second review of the plan added cases S1 to S4, the review of
 the first landing L1 to L4, and the review of the plan for the drawn sense core
 V1 to V6. C1 was found by the sweeps of ``make corners``, and F1 by the
 timing testbench of the sequencer's flow. The review of the drawn core, the
-model and the flow added N1 to N4, and the review of the plan for power-down,
-flow-through and the 1-kbit macro P1 to P7. The last
+model and the flow added N1 to N4, the review of the plan for power-down,
+flow-through and the 1-kbit macro P1 to P7, the review of power-down and
+flow-through T1 to T5, and the review of the plan for the simulation cost U1
+to U3. The last
 column names the test or run that covers each finding, or the pending item that
 stands for it while the covering part is not built.
 
@@ -360,3 +362,64 @@ stands for it while the covering part is not built.
      - The latch is open from rise k and closes at fall k.
      - Rows ``ft_access``, ``ft_read``, ``flow_hold`` (both DOUT modes
        timed); row ``logic_bench`` (both values of FT).
+   * - T1
+     - Thirteen whole-circuit reads made the sign-off too long for a 2-core
+       landing; ``make read`` paid minutes of model expansion.
+     - Serious
+     - ``bypass=1`` on every whole-circuit testbench but standby (whose
+       sub-uA leakage it misstates); ``make read`` and the model's block runs
+       use the sign-off's start-up lines; the sequencer's tree is gated (U1);
+       the wake testbench is short; flow-through runs at ss alone in CI.
+     - Design notes, Integration settings of the whole-circuit testbenches
+       (both settings side by side); pending ``ci_time`` until the budgets of
+       the simulation cost hold, with the CI runs' times in the README.
+   * - T2
+     - The column switch's 0.3 ns dip of every X fell inside the X window
+       (49.3 mV at tt, 52.2 mV at the slow and hot crossing).
+     - Serious
+     - ROW and CSEL leave from an early clock gate of their own, with WLEN.
+     - Row ``x_dip`` at every corner; the crossing reads of ``make corners``
+       (pending ``crossing_x_dip`` while a crossing misses the budget).
+   * - T3
+     - The locked setup row was met by 5 ps.
+     - Minor
+     - READ passes only the start gate and one mux; a down count; a nand2
+       select between the DOUT latches. 0.2 ns at ss_n40C_1v60 is not reached.
+     - Rows ``flow_setup``, ``flow_hold`` (both DOUT modes); pending
+       ``setup_slack_aim`` with the three attempts in the design notes.
+   * - T4
+     - The standby testbench raised PD before LRST fell at ss.
+     - Minor
+     - PD rises 2 ns after fall 5, and the post-processor checks LRST and SAE.
+     - Row ``standby``; the standby case of ``make corners`` at five corners.
+   * - T5
+     - The datasheet gave no output hold time after the edge that changes
+       DOUT.
+     - Minor
+     - ``read_post`` prints ``dout_hold_ns``, the first crossing of any bit
+       after fall k (rise k in flow-through).
+     - The datasheet's timing table at ff in both modes, from the CI run and
+       the flow-through case of ``make corners``.
+   * - U1
+     - An idle tree still set every time point, and the first budgets could
+       not close.
+     - Serious
+     - The port's clock gate is enabled by READ, busy and waking as well as
+       by the synchronised PD; only the tt read under ripple keeps the
+       power-down window; the wake testbench holds the analog blocks with
+       stand-ins; budgets recomputed.
+     - Row ``logic_bench`` (back-to-back reads at SAE_DLY 0, 1, 6 and 7, READ
+       after a read's last, RST_N and PD idle and mid-read), rows
+       ``flow_setup`` and ``flow_hold`` (READ into the gate's latch in both
+       modes); pending ``ci_time``.
+   * - U2
+     - The saving of the gated tree on the supply current was overstated.
+     - Minor
+     - The supply current is recorded before and after, with the sequencer's
+       own share from a run of the sequencer alone.
+     - Design notes, Gated clock tree; row ``supply_current``.
+   * - U3
+     - Three sections gave three CPU budgets.
+     - Minor
+     - One budget table, in the plan's section on the simulation cost.
+     - Pending ``ci_time`` cites that table.

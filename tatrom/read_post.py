@@ -128,6 +128,21 @@ def judge_word(time, clock, dout, supply, i, reads, sae_count, expected, previou
     return {"got": got, "bad": bad, "invalid": invalid, "access": access}
 
 
+def output_hold(time, clock, dout, supply, events, flow_through=False):
+    """DOUT's output hold after the clock edge that changes it, in ns.
+
+    That edge is fall k, or rise k in flow-through. The hold is the first VDD/2
+    crossing of any bit in the half cycle after the edge, glitches included, and nan
+    where no bit crosses.
+    """
+    at = (events["sae_rise"] if flow_through else events["dout_edge"]) * NS
+    edge = first_crossing(time, clock, supply / 2, +1 if flow_through else -1, at - 0.5 * NS, at + 0.5 * NS)
+    if math.isnan(edge):
+        raise MeasureError(f"no clock edge near {at / NS:.2f} ns")
+    moves = [c for b in range(BITS) for c in crossings(time, dout[b], supply / 2, 0, edge, edge + timing.CLOCK_NS / 2 * NS)]
+    return (min(moves) - edge) / NS if moves else math.nan
+
+
 def standby_current(time, current, meta):
     """Average supply current over the standby window of a power-down start, in uA."""
     if not meta["standby_window"]:
@@ -176,6 +191,7 @@ def figures(time, waves, meta, words, order):
 
     errors = 0
     access = []
+    holds = []
     slack = []
     dips = []
     rises = []
@@ -189,6 +205,7 @@ def figures(time, waves, meta, words, order):
                           shift, flow_through)
         got = word["got"]
         bad = word["bad"]
+        holds.append(output_hold(time, clock, dout, supply, events, flow_through))
         access += word["access"]
         for b in range(BITS):
             want = (expected >> b) & 1
@@ -238,6 +255,7 @@ def figures(time, waves, meta, words, order):
     result = {
         "bit_errors": errors,
         "access_ns": max(access) if access else math.nan,
+        "dout_hold_ns": min((h for h in holds if not math.isnan(h)), default=math.nan),
         "idd_ma": idd,
         "q_slack_ns": min(slack),
         "x_dip_mv": max(dips) * 1e3 if dips else math.nan,

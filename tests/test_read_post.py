@@ -117,6 +117,12 @@ def test_known_answer(tmp_path, capsys):
     assert figures["q_slack_ns"] == pytest.approx(2.5 - 0.5 - 0.06, abs=0.03)
 
 
+def test_output_hold_is_the_first_move_after_fall_k(tmp_path, capsys):
+    # the bits move 12.7 to 13.4 ns after rise 0, and fall k is 12.5 ns after it
+    write(tmp_path, *synthetic())
+    assert run(tmp_path, capsys)[1]["dout_hold_ns"] == pytest.approx(0.2, abs=0.02)
+
+
 def test_x_is_judged_by_the_bit_read(tmp_path, capsys):
     # read 0 holds 0x0 and read 1 holds 0xF: a rise on a 0 and a dip on a 1 each
     # count once, and a dip on a 0 or a rise on a 1 counts in neither figure
