@@ -155,6 +155,33 @@ described above.
 
 .. include:: datasheet_flow_through_corners.rst
 
+Output hold
+~~~~~~~~~~~
+
+DOUT keeps its previous word for a short time after the clock edge that
+changes it, which a receiver clocked by the same edge can count on. The hold
+is the first crossing of half the supply by any DOUT bit after that edge,
+glitches included: in flow-through a bit that stays 1 drops at rise k, while
+the latches are still resolving, and returns with Q. It is shortest at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Edge
+     - Hold at ff
+     - Run
+   * - FT low
+     - fall k
+     - 0.415 ns
+     - read under ripple at ff, sign-off run of the clean-clone CI run of
+       8d5b2e8 pinned to two cores
+   * - FT high
+     - rise k
+     - 0.377 ns
+     - flow-through at SAE_DLY = 1 at ff, ``make corners`` on 8d5b2e8
+       (``doc/corners_flow_through.rst``)
+
 Operating conditions
 --------------------
 

@@ -495,9 +495,10 @@ returned exactly zero, which hid the real margins. The timing testbench leaves
 out latch endpoints of exactly zero slack, and their borrowed time is checked at
 DOUT itself.
 
-The thinnest setup path after routing is READ into the wordline toggle through
-the start logic, which now also holds the wake-up term, with 0.035 ns at
-ss_n40C_1v60 against the 0.2 ns aimed for.
+The thinnest setup path after routing was READ into the wordline toggle
+through the start logic, which also held the wake-up term, with 0.035 ns at
+ss_n40C_1v60 against the 0.2 ns aimed for (section Gated clock tree for what
+followed).
 
 RST_N clears the wake-up state only while PD is low, which keeps WAKE known
 after a reset from power-up and lets such a reset skip the wait. The cost is
@@ -547,3 +548,102 @@ is tt alone. The other four take their operating point with PD high and
 release PD 1 ns after fall 5, with the same wake-up count, the same ignored
 READs (one while PD is high, one halfway through the count) and the same
 sixteen words, so that they end 100 ns sooner (886 ns against 986 ns).
+
+Gated clock tree
+----------------
+
+The sequencer alone, run with the clean tt read's stimulus (``scripts/
+sequencer_current.py`` on the deck of that read), took 891 s of the whole
+read's 1,124 s of CPU on the circuits of 04a5937, so its transistors, not the
+analog blocks, set the cost of every time point, and its idle tree toggled
+every clock between reads. The port's clock gate is now enabled by READ, by
+the read in progress (busy, which carries the falling-edge toggles through
+fall k+1) and by the wake-up count, as well as by the synchronised PD; RST_N
+needs no edge, since every register that it clears is cleared
+asynchronously.
+
+ROW and CSEL now leave from a clock gate's own output with WLEN, 0.35 ns
+ahead of the tree, so that the column switch settles while WLEN crosses the
+decoder. Their eight registers on the same gate as SAE's, LRST's and WLEN's
+raised that gate's latency from 0.18 to 0.52 ns and failed SAE's output delay
+by 0.038 ns at ss_n40C_1v60, so they take a second gate with the same enable.
+
+The routed sequencer's setup slack at ss_n40C_1v60 (``flow_timing``), one
+flow run for each step:
+
+- gate enable and early ROW and CSEL as first written: -0.415 ns. READ, which
+  changes 1 ns after the falling edge, reached the release register five gates
+  deep through an or4_1 of 1.35 ns, since synthesis knows no arrival times;
+- every register that a read's start loads takes its next state from a mux2
+  cell on ``start`` (READ and a state term), whose two arms are decoded ahead
+  of it: -0.021 ns, now on the idle arm, whose compare waited on the count's
+  adder;
+- a down count of the clocks to the read's last in place of a count and a
+  delay register, so that each decision compares the count before its step
+  with a constant (three flops fewer): +0.004 ns, now at the DOUT slave
+  latches, whose data came 0.004 ns ahead of their opening through the master
+  latch (0.58 ns) and the mux2_4 of the FT select (0.64 ns);
+- that select as two levels of nand2 cells: +0.072 ns at ss_n40C_1v60 in both
+  DOUT modes and +0.011 ns at ss_100C_1v60, again at a slave latch's data
+  ahead of its opening; SAE's output follows with 0.18 ns.
+
+The locked setup and hold rows hold in both modes. The 0.2 ns aimed for is not
+reached after these three attempts on the thinnest path (pending
+``setup_slack_aim``): the worst endpoints are slave latches whose data arrives
+just before they open. Later data would borrow and move the check to DOUT's
+output delay, but the timing testbench counts a latch that meets without
+borrowing at its own slack, as it did before. READ reaches the clock gate's latch with 0.59 ns of
+setup at ss_n40C_1v60. The routed sequencer has 143 cells and 2,075
+transistors against 172 and 2,381.
+
+The clean tt read on the gated sequencer (``signoff sim signoff/tatrom.toml
+read --corner tt --at ripple_pp=0`` on d86f418, beside four other runs), against
+the same read with bypass on the circuits of 04a5937 (section Integration
+settings of the whole-circuit testbenches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - gated tree, early ROW and CSEL
+   * - time points written
+     - 9838
+     - 8163
+   * - access_ns
+     - 13.139
+     - 13.1244
+   * - x_dip_mv
+     - 45.652
+     - 34.0276
+   * - idd_ma
+     - 0.630431
+     - 0.565169
+   * - sequencer alone, average supply current (mA)
+     - 0.168236
+     - 0.102944
+   * - sequencer alone, CPU seconds
+     - 891.51
+     - 569.42
+   * - sequencer alone, time points written
+     - 9743
+     - 8083
+
+The macro's supply current in continuous reads falls by 65 uA, all of it the
+sequencer's (the rest of the macro draws 0.462 mA in both runs), so the
+sequencer's share is 18% of the total. The X dip falls by 11.6 mV, because the
+switch's dip of every X now ends before the wordline crosses half the supply.
+
+The 35 mV aimed for the X dip is not reached everywhere: the CI run of
+8d5b2e8 pinned to two cores read 35.9 mV at ff (read 13, 0xF after 0x0), and
+``make corners`` on the same commit read 39.2 mV at the slow and hot crossing
+and 41.9 mV at ff_passive_high, each within the 50 mV rows. In that ss_hot
+read X already sits 18 mV below VCLAMP before the wordline rises (the idle
+replica's current through the loop's finite gain); the switch's dip (44 mV)
+ends 0.35 ns before the wordline crosses half the supply, outside the window,
+and the worst point, 39.2 mV, comes 0.17 ns after that crossing, as the cell
+turns on. What remains is the clamp loop's own response, which no launch
+time of ROW and CSEL moves (pending ``x_dip_aim``).
+The k = 1 read at tt on the same commit read 0 bit errors with 8.13 ns of
+access in 7,722 time points, against 9,527 in the CI run of 04a5937.
+

@@ -275,13 +275,14 @@ stands for it while the covering part is not built.
        netlist, before the flow, the clock gate and the move of WLEN.
      - Minor
      - Both records are made again on the circuit with the power-down and
-       flow-through modes. The supply edge sweep, the crossing read at
-       ff_passive_high, standby at the five locked corners and flow-through at
-       tt, ff, sf and fs ran later on the same circuits with the testbench
-       changes of 4845241, each into a record of its own.
+       flow-through modes. On the gated sequencer (8d5b2e8) the supply edge
+       sweep, the crossing reads at ss_hot and ff_passive_high, standby at the
+       five locked corners and flow-through at tt, ff, sf and fs ran again,
+       each into a record of its own. The sense path's blocks did not change,
+       so the mismatch record stands.
      - ``doc/corners.rst``, ``doc/corners_edge_sweep.rst``,
-       ``doc/corners_crossing_ff_passive_high.rst``,
-       ``doc/corners_standby_flow_through.rst``, ``doc/mismatch.rst``.
+       ``doc/corners_crossing_reads.rst``, ``doc/corners_standby.rst``,
+       ``doc/corners_flow_through.rst``, ``doc/mismatch.rst``.
    * - N3
      - On a decision to 0 the latch's source follower M17 drew 34 to 42 uA
        against the feedback pull-down while SAE was high, and would hold it in

@@ -83,7 +83,9 @@ PD, an asynchronous level, acts at once on the analog side: the decoder holds
 every wordline, IDLE and RWL low, the bias cell pulls VBP to VDD and opens its
 path to IBIAS, and the sequencer drives LRST low and SAE high, so each latch is
 parked regenerated. PD also sets the two synchroniser flops, which close the
-clock gate at the CLK port and reset the read state. After PD's synchronised
+clock gate at the CLK port and reset the read state. With PD low that gate
+opens only for a READ, a read in progress and the wake-up count, so the
+sequencer's clock tree stands still between reads. After PD's synchronised
 fall WAKE stays high for N_WAKE = 40 clocks, while a switch bypasses the bias
 cell's filter transistor, and READ is first taken at the edge after. With FT high
 the DOUT latch is open from rise k to fall k, so DOUT follows Q as the sense
