@@ -175,7 +175,7 @@ the latches are still resolving, and returns with Q. It is shortest at ff.
      - fall k
      - 0.415 ns
      - read under ripple at ff, sign-off run of the clean-clone CI run of
-       8d5b2e8 pinned to two cores
+       69999a2
    * - FT high
      - rise k
      - 0.377 ns
@@ -237,9 +237,9 @@ sequencer from its routed netlist with the extracted capacitance of each net,
 while bias, the wordline drivers, the row decoder and the array were schematics
 with junction areas and estimated wire loads. The sign-off command words such a
 row "met on the schematic" because some blocks of the run are schematics. The
-record is that of ``signoff run signoff/tatrom.toml`` on commit efd66c6, whose
-circuits, testbenches, model and flow are those of this datasheet's commit; the
-clean-clone CI run of fadcdbb gave the same figures.
+record is that of ``signoff run signoff/tatrom.toml`` in the clean-clone CI
+run of 69999a2 on 8 cores, whose circuits, testbenches, model and flow are
+those of this datasheet's commit.
 
 .. include:: datasheet_rows.rst
 

@@ -635,7 +635,7 @@ sequencer's share is 18% of the total. The X dip falls by 11.6 mV, because the
 switch's dip of every X now ends before the wordline crosses half the supply.
 
 The 35 mV aimed for the X dip is not reached everywhere: the CI run of
-8d5b2e8 pinned to two cores read 35.9 mV at ff (read 13, 0xF after 0x0), and
+69999a2 read 37.7 mV at fs and 35.9 mV at ff (read 13, 0xF after 0x0), and
 ``make corners`` on the same commit read 39.2 mV at the slow and hot crossing
 and 41.9 mV at ff_passive_high, each within the 50 mV rows. In that ss_hot
 read X already sits 18 mV below VCLAMP before the wordline rises (the idle

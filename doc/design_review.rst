@@ -380,7 +380,8 @@ stands for it while the covering part is not built.
      - Serious
      - ROW and CSEL leave from an early clock gate of their own, with WLEN.
      - Row ``x_dip`` at every corner; the crossing reads of ``make corners``
-       (pending ``crossing_x_dip`` while a crossing misses the budget).
+       (both inside the 50 mV row on 8d5b2e8); pending ``x_dip_aim`` for the
+       35 mV aimed for.
    * - T3
      - The locked setup row was met by 5 ps.
      - Minor

@@ -675,14 +675,10 @@ def step_flow_through(doc, out, jobs, reuse):
 
 
 def step_flow_through_corners(doc, config, record, report, corners_out="build/corners/flow_through"):
-    """Flow-through access at SAE_DLY = 1 at every corner: ss and fs from the sign-off record,
-    the others from make corners."""
-    found = {}
-    for corner in ("ss", "fs"):
-        figures, _ = run_figures(record, "read", f"{corner}_ft_1_sae_count_1")
-        found[corner] = (figures, "sign-off run")
+    """Flow-through access at SAE_DLY = 1: ss from the sign-off record, the others from make corners."""
+    found = {"ss": (run_figures(record, "read", "ss_ft_1_sae_count_1")[0], "sign-off run")}
     folder = ROOT / corners_out
-    for corner in ("tt", "ff", "sf"):
+    for corner in ("tt", "ff", "sf", "fs"):
         figures, _ = run_figures(folder, "read_flow_through", f"{corner}_ft_1.0_sae_count_1.0")
         found[corner] = (figures, "make corners")
     for corner, (figures, _) in found.items():

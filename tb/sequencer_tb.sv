@@ -273,6 +273,20 @@ module sequencer_tb;
         ADDR = ~address;
     endtask
 
+    // RST_N low from 2.2 ns after the next rising edge for two clocks, then a
+    // read at k = 2 and `after` idle clocks
+    task automatic reset_then_read(input logic [5:0] address, input int after);
+        @(posedge CLK);
+        #2.2;
+        assert_reset_now();
+        expect_reset(half + 1);
+        idle(2);
+        RST_N = 1'b1;
+        idle(2);
+        issue_read(address, 3'd2, 1);
+        idle(after);
+    endtask
+
     task automatic check_parked(input string what);
         check(WLEN === 1'b0 && LRST === 1'b0 && SAE === 1'b1 && WAKE === 1'b1 && !$isunknown(DOUT),
               $sformatf("outputs parked %s", what));
@@ -344,15 +358,7 @@ module sequencer_tb;
         end
 
         // asynchronous reset while idle, with the tree stopped
-        @(posedge CLK);
-        #2.2;
-        assert_reset_now();
-        expect_reset(half + 1);
-        idle(2);
-        RST_N = 1'b1;
-        idle(2);
-        issue_read(6'd27, 3'd2, 1);
-        idle(6);
+        reset_then_read(6'd27, 6);
 
         // read and delay requests while busy are ignored
         issue_read(6'd37, 3'd6, 1);
@@ -379,15 +385,7 @@ module sequencer_tb;
         // asynchronous reset in the middle of a read
         issue_read(6'd63, 3'd4, 1);
         idle(3);
-        @(posedge CLK);
-        #2.2;
-        assert_reset_now();
-        expect_reset(half + 1);
-        idle(2);
-        RST_N = 1'b1;
-        idle(2);
-        issue_read(6'd42, 3'd2, 1);
-        idle(8);
+        reset_then_read(6'd42, 8);
 
         // power-down from idle with the clock running; READ while PD is high
         // and through the count is ignored

@@ -94,9 +94,14 @@ latches resolve. With PD and FT low the macro reads exactly as above.
 ## Results
 
 Every figure below is from the `signoff run` of `make test` in the clean-clone
-CI run of commit 04a5937 (4414 s on 8 cores, 428 CPU minutes for the
-whole CI run with its build and tests, every configuration SIGNOFF PASS,
-23 of 23 rows of `signoff/tatrom.toml`). In the
+CI run of commit 69999a2 on 8 cores (3340 s, 331 CPU minutes for the whole CI
+run with its build and tests, every configuration SIGNOFF PASS, 23 of 23 rows
+of `signoff/tatrom.toml`, the five planted faults caught); the commit after it
+changes documents and records, moves two reset cases of the sequencer's
+Icarus testbench into one task (run here by `tests/test_sequencer.py` on the
+RTL and the gate netlist, same checks and counts) and mends the datasheet
+script's flow-through step, which looked for a flow-through read at fs in the
+sign-off record. In the
 read, standby, wake, offset, psrr, stability and model testbenches colmux4,
 conveyor, refmirror and latch are simulated from their extracted layouts
 (capacitance), the sequencer from its routed netlist with the extracted
@@ -114,31 +119,31 @@ takes PD's fall.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.60 ns | ss | extracted sense path, routed sequencer | met |
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.57 ns | ss | extracted sense path, routed sequencer | met |
 | Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
 | Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path, routed sequencer | met |
-| Supply current in continuous reads | at most 1.2 mA | 0.631 mA | tt | extracted sense path, routed sequencer | met |
+| Supply current in continuous reads | at most 1.2 mA | 0.565 mA | tt | extracted sense path, routed sequencer | met |
 | Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 33.3 dB | ff | extracted sense path, 16 drains on the bitline | met |
 | Clamp phase margin at I_on, full bitline | at least 55 deg | 104.6 deg | ff | extracted sense path, 16 drains on the bitline | met |
 | Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.091 | ss | extracted sense path | met |
 | Model settling against transistors | within 15% | 0.85% | sf | model against the extracted sense path | met |
 | Sequencer bench around the model, failed checks | 0 | 0 | Icarus, parameters at tt | RTL and model | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | Icarus | RTL | met |
-| Setup slack after routing, 5% derate | at least 0 ns | 0.005 ns | ss_n40C_1v60 | routed, extracted RC | met |
-| Hold slack after routing, 5% derate | at least 0 ns | 0.057 ns | ff_n40C_1v95 | routed, extracted RC | met |
-| Router violations | 0 | 0 | | routed | met |
+| Setup slack after routing, 5% derate | at least 0 ns | 0.011 ns | ss_100C_1v60 | routed, extracted RC | met |
+| Hold slack after routing, 5% derate | at least 0 ns | 0.066 ns | ss_n40C_1v60 | routed, extracted RC | met |
+| Router violations | 0 | 0 |  | routed | met |
 | Rejection, stretch | at least 26 dB | 33.3 dB | ff | extracted sense path | met |
-| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.60 ns | ss | extracted sense path, routed sequencer | unmet (8.02 ns at the best corner) |
+| Access with sense enable at 5 ns, stretch | at most 8 ns | 8.56 ns | ss | extracted sense path, routed sequencer | unmet (8.01 ns at the best corner) |
 | Sixteen words with sense enable at 5 ns, stretch | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
-| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.17 ns | ss | extracted sense path, routed sequencer | met |
-| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 49.3 mV | tt | extracted sense path, routed sequencer | met |
+| Latch output valid ahead of the DOUT edge (own row) | at least 0 ns | 1.15 ns | ss | extracted sense path, routed sequencer | met |
+| X below VCLAMP on bits that read 1, wordline rise to SAE (own row) | at most 50 mV | 37.7 mV | fs | extracted sense path, routed sequencer | met |
 | OTA tail headroom above VDSAT (own row) | at least 40 mV | 105 mV | sf | extracted conveyor | met |
 | Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
 | Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
 | Standby current, PD high, clock stopped (own row) | at most 2 uA | 0.061 uA | tt | extracted sense path, routed sequencer | met |
-| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 8.56 uA | tt | extracted sense path, routed sequencer | met |
+| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 9.81 uA | tt | extracted sense path, routed sequencer | met |
 | Wake-up, PD's fall to VBP and every clamp gate within 1% (own row) | at most 246 ns | 149 ns | ss | extracted sense path, stand-ins for the sequencer and decoder | met |
-| Flow-through access at SAE_DLY = 1, under ripple (own row) | at most 8 ns | 7.01 ns | ss | extracted sense path, routed sequencer | met |
+| Flow-through access at SAE_DLY = 1, under ripple (own row) | at most 8 ns | 6.99 ns | ss | extracted sense path, routed sequencer | met |
 | Flow-through, sixteen words at SAE_DLY = 1 (own row) | 0 bit errors | 0 | ss | extracted sense path, routed sequencer | met |
 
 The read testbench centres the ripple on 1.67, 1.8 and 1.93 V, while the psrr
@@ -159,57 +164,55 @@ model with parameters from its own block runs at tt. The flow testbench times
 the routed sequencer with the slow cold, slow hot and fast Liberty and counts
 the router's violations.
 
-The access time rose from 13.10 to 13.65 ns at ss with the routed sequencer,
-whose DOUT register took its clock through a kit clock gate (design notes,
-"Sequencer timing after routing"). With the power-down logic the DOUT register
-became a master and a slave latch on a gate at the port's clock, and access at
-ss is 13.60 ns. Two margins are thin on this circuit. The setup slack is
-0.005 ns at ss_n40C_1v60, against 0.035 ns when the sequencer was first routed
-with a 16-clock wake-up count, whose start logic held READ's path then. X below
-VCLAMP reads 49.3 mV at
-tt because all four X dip together when the column select changes, and the
-wordline, now driven from a register ahead of the clock tree, rises before that
-dip has recovered (design notes, "Row decoder in power-down").
+The sequencer's clock tree now runs only for a READ, a read in progress and
+the wake-up count, and ROW and CSEL leave with WLEN from an early clock gate
+(design notes, "Gated clock tree"). On the clean tt read this took the supply
+current from 0.630 to 0.565 mA (the sequencer's own share from 0.168 to
+0.103 mA, from runs of the sequencer alone with the same stimulus), the X dip
+from 45.7 to 34.0 mV and the time points by 17%. Access at ss is
+13.57 ns. The setup slack is 0.072 ns at
+ss_n40C_1v60 in both DOUT modes (0.011 ns at ss_100C_1v60), against
+the 0.2 ns aimed for; its worst endpoints are DOUT slave latches whose data
+arrives just before they open. DOUT holds its word for 0.415 ns after
+fall k at ff, and 0.377 ns after rise k in flow-through
+(`doc/datasheet.rst`, "Output hold").
 
-The standby current is 0.061 uA at tt with the clock stopped, after PD from
-idle and after PD in the middle of a read of 0x0, and 8.56 uA with the clock
-running, mostly the port's clock gate, the synchroniser and the DOUT gate's
-input. N_WAKE is 40 clocks (200 ns), 34% beyond the slowest wake-up of the
-`wake` testbench.
+The standby current is 0.061 uA at tt with the clock stopped, after PD
+from idle and after PD in the middle of a read of 0x0, and 9.81 uA
+with the clock running, mostly the port's two clock gates, the synchroniser and
+the DOUT gate's input. N_WAKE is 40 clocks (200 ns), 34% beyond the slowest
+wake-up of the `wake` testbench.
 
 The planted faults were each caught: the conveyor mirror in standard-threshold
 PMOS (schematic and layout alike) by the clamp headroom row (-208 mV at sf); a
 conveyor mirror output unit drawn at 5 um instead of 6 um (schematic and layout
 alike), which moves the model's copy gain A_cv by 8%, by the conveyor's copy
 error row in `signoff/conveyor.toml`; a refmirror output half wired to the diode
-in the layout by LVS; a row register left out of reset by the reset test (14
-unknown outputs); and the reference cell's gate left on VDD by the standby row
-(178 uA at tt).
+in the layout by LVS; a row register left out of reset by the reset test
+(14 unknown outputs); and the reference cell's gate left on VDD by
+the standby row (178 uA at tt).
+
+Cost of the sign-off: CI in a clean clone took 3340 s (55.7 minutes) on 8 cores on 69999a2, against 4414 s on 04a5937 before the gated tree, and 331 CPU minutes for the whole run against 428; the sign-off's spec check took 2607 s of its own wall time against 3558 s. CI of 8d5b2e8 (the same circuits) in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`, with `make corners` on the other six cores for its first 115 minutes) was stopped at the landing's 120-minute limit, with two reads at SAE_DLY = 1 running and the last read at SAE_DLY = 1, the flow-through read, standby, wake and the planted faults not started; by then the sign-off's runs had used 227 CPU minutes (the two cores' busy time from the sign-off's start). Both miss the budgets of 35 minutes on 8 cores, 110 minutes on 2 cores and 150 CPU minutes for the sign-off (pending `ci_time`).
 
 Outside the sign-off run, `make corners` (`doc/corners.rst`) ran on the
-circuits of f17f83d (the sign-off run's), with its cases started as separate
-concurrent commands. At six crossings every read was correct, with access up
-to 13.60 ns (ss with low passives) and phase margins from 104 deg; X below
-VCLAMP reached 52.2 mV at the slow and hot crossing (ss, 1.62 V, 105 C), a miss
-of the 50 mV crossing row that is listed in `signoff/pending`. Back-to-back
-reads at SAE_DLY = 7 at fs and ss were correct with X up to 30.0 mV.
+circuits of f17f83d, with its cases started as separate concurrent commands.
+At six crossings every read was correct, with access up to 13.60 ns (ss with
+low passives) and phase margins from 104 deg. Back-to-back reads at
+SAE_DLY = 7 at fs and ss were correct with X up to 30.0 mV.
 
-Four of its cases ran again on the same circuits with the testbenches of this
-landing (bypass in the reads, the short power-down start, PD 2 ns after fall 5
-in `standby`), each into a record of its own that names its command and
-commit. The crossing read at ff_passive_high, which had timed out, read every
-word with 13.01 ns of access and X 53.2 mV below VCLAMP, a second miss of the
-crossing row (`doc/corners_crossing_ff_passive_high.rst`). The supply edge
-sweep, 120 reads at fs and ss with a 100 mV edge stepped through the window,
-read every bit correctly, with access up to 13.61 ns and X up to 45.1 mV (both
-at ss; `doc/corners_edge_sweep.rst`). Flow-through at SAE_DLY = 1 read every
-word at tt, ff, sf and fs, with access up to 6.78 ns (sf), so with the
-sign-off run's ss it is at most 7.01 ns at every locked corner. Standby with
-the clock stopped was 0.061 uA at tt, 0.067 uA at ss, 0.030 uA at sf, 3.76 uA
-at fs and 11.6 uA at ff, both of the last at 105 C, where the budget, set at tt,
-does not apply (`doc/corners_standby_flow_through.rst`).
-`make mismatch` (`doc/mismatch.rst`) gave |mean| + 3 sigma of 0.070 at tt and
-0.093 at ss over 200 samples, on the same circuits.
+Its other cases ran again on the gated sequencer (8d5b2e8), each into a
+record of its own that names its command and commit. The crossing reads at
+the slow and hot crossing and at ff_passive_high read every word with access of
+13.45 and 13.01 ns and X 39.2 and 41.9 mV below VCLAMP, inside the 50 mV
+crossing row (`doc/corners_crossing_reads.rst`). The supply edge sweep, 120 reads at fs and ss with a 100 mV edge stepped through the window, read every bit correctly, with access up to 13.58 ns (ss) and X up to 49.2 mV (fs, a falling edge 1 ns after rise 0), inside its 50 mV row, against 45.1 mV on the circuits before the gated tree (`doc/corners_edge_sweep.rst`). Flow-through at
+SAE_DLY = 1 read every word at tt, ff, sf and fs, with access up to 6.78 ns
+(sf), so with the sign-off run's ss it is at most 6.99 ns at every
+locked corner (`doc/corners_flow_through.rst`). Standby with the clock stopped
+was 0.061 uA at tt, 0.067 uA at ss, 0.030 uA at sf, 3.75 uA at fs and 11.6 uA
+at ff, both of the last at 105 C, where the budget, set at tt, does not apply
+(`doc/corners_standby.rst`). `make mismatch` (`doc/mismatch.rst`) gave
+|mean| + 3 sigma of 0.070 at tt and 0.093 at ss over 200 samples; the sense
+path's blocks are unchanged since.
 
 Open items are listed, with their reasons, in `signoff/pending`.
 
