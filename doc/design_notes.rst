@@ -646,4 +646,8 @@ turns on. What remains is the clamp loop's own response, which no launch
 time of ROW and CSEL moves (pending ``x_dip_aim``).
 The k = 1 read at tt on the same commit read 0 bit errors with 8.13 ns of
 access in 7,722 time points, against 9,527 in the CI run of 04a5937.
+Standby with the clock running rose from 8.56 uA (CI run of 04a5937) to
+9.81 uA (CI run of 69999a2), inside its 20 uA row; the second gate's clock
+input is on the port's clock, which keeps running in power-down, and the split
+of that current among the gates was not measured.
 

@@ -179,8 +179,9 @@ fall k at ff, and 0.377 ns after rise k in flow-through
 
 The standby current is 0.061 uA at tt with the clock stopped, after PD
 from idle and after PD in the middle of a read of 0x0, and 9.81 uA
-with the clock running, mostly the port's two clock gates, the synchroniser and
-the DOUT gate's input. N_WAKE is 40 clocks (200 ns), 34% beyond the slowest
+with the clock running, against 8.56 uA on 04a5937, before the gated tree and
+its second clock gate, whose input also sees the port's clock in power-down
+(the split of that current was not measured). N_WAKE is 40 clocks (200 ns), 34% beyond the slowest
 wake-up of the `wake` testbench.
 
 The planted faults were each caught: the conveyor mirror in standard-threshold
