@@ -6,17 +6,25 @@ CELLS := wl_driver colmux4 conveyor refmirror latch bias
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The 1-kbit configuration runs on its own (make signoff-1k), not in make test: its
+# reads, decoder and stability runs take about 130 CPU minutes, and beside the
+# 256-bit sign-off they would take CI past the landing's limit (signoff/pending)
+KBIT_CONFIG := signoff/tatrom_1k.toml
+CONFIGS := $(filter-out $(KBIT_CONFIG),$(CONFIGS))
 
 ADDR ?= 5
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: all build netlist array stimulus test pytest signoff read
+.PHONY: all build build-1k signoff-1k netlist array stimulus test pytest signoff read
 .PHONY: pattern corners mismatch layout lvs pex model datasheet
 
 all: build
 
-build: netlist array stimulus sequencer layout
+build: netlist array stimulus sequencer layout build-1k
+
+# the 1-kbit macro's own netlists, stimulus and testbench decks
+build-1k: array-1k sequencer-1k macro-1k
 
 netlist: $(CELL_NETLISTS)
 
@@ -51,6 +59,9 @@ include mk/layout.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/targets.mk
+include mk/array_1k.mk
+include mk/sequencer_1k.mk
+include mk/macro_1k.mk
 
 test: build
 	@echo "=== pytest at $$(date +%T)"
@@ -60,8 +71,11 @@ test: build
 	@for config in $(CONFIGS); do echo "=== signoff run $$config at $$(date +%T)"; signoff run -j $$(nproc) $$config || exit 1; done
 	@echo "=== signoff done at $$(date +%T)"
 
+signoff-1k: build
+	signoff run -j $$(nproc) $(KBIT_CONFIG)
+
 read: build pex
-	$(PYTHON) scripts/read_word.py --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+	$(PYTHON) scripts/read_word.py --size $(SIZE) --address $(ADDR) --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 # sweeps too long for the sign-off run; each writes its record under doc/
 corners: build

@@ -651,3 +651,44 @@ Standby with the clock running rose from 8.56 uA (CI run of 04a5937) to
 input is on the port's clock, which keeps running in power-down, and the split
 of that current among the gates was not measured.
 
+
+1-kbit macro
+------------
+
+The first sizing of the 1-kbit decoder failed at tt on its second address.
+The sequencer launches ROW with WLEN, and WLEN's buffered copy rose 0.12 ns
+after WLEN, before the old row's predecoded line had fallen, so row 0 came
+back up to 1.83 V. The NAND3 pull-ups of the predecoders were made stronger,
+the line inverter was skewed for its fall, and the first of WLEN's three
+inverters was made small, so that WLEN's copy rises only after the deselect.
+The old row's glitch is now 65 uV at tt. A first version of that small
+inverter let WLEN's copy fall slowly, and its pull-down was widened.
+
+The decoder testbench steps through all 64 addresses on the array's own
+wordlines. With the print step of 0.1 ns as its largest step it took 480 to
+630 CPU seconds a corner, two at a time. A largest step of 1 ns gave the same
+figures on the first eight addresses at tt (0 wrong rows, 0.4958 against
+0.4959 ns of delay) in 48 s of CPU against 64 s, of which about 33 s is
+parsing, so the testbench runs with it.
+
+The architecture estimated an eight-word read at 8 CPU minutes, from 1.5
+times the 256-bit read's cost a time point. The read at ss, run by ``signoff
+sim`` beside seven other runs, took 2,050 CPU seconds for 7,305 time points
+(0 bit errors, 13.586 ns of access), and the read at fs 1,301 s for 6,780
+points. No run of both sizes side by side was made, so the ratio of their
+costs a time point is not known. The 1-kbit configuration therefore runs
+outside ``make test`` (pending ``kbit_ci``).
+
+Eight reads bring a ripple edge no nearer than 9.71 ns to any read's events
+(``ripple_phase_worst_ns``), against 1.25 ns for the sixteen reads of the
+256-bit testbench, so the 1-kbit reads do not cover the ripple's phase. The
+supply edge sweep of ``make corners`` covers it for the 256-bit macro, whose
+sense path is the same.
+
+With 64 drains on the bitline the stability testbench's sweep of the cell
+current found its lowest phase margin at 20 to 160 nA: 56.8 deg at tt,
+53.8 deg at ff and 53.2 deg at fs, against 62.3, 58.9 and 58.4 deg with 16
+drains (``signoff sim signoff/tatrom_1k.toml stability`` on the working tree
+of this change). The phase margin row is set at the cell's on-current, where
+the margin is 104 deg or more at both sizes, and no row judges the sweep's
+low end.

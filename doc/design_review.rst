@@ -340,15 +340,22 @@ stands for it while the covering part is not built.
        their own driver cells (and2b_4, nand2b_4).
      - Rows ``flow_setup``, ``flow_hold``.
    * - P5
-     - Flow-through rows at five corners and a power-down start on every read
-       run added 280 to 430 CPU minutes to CI.
+     - Flow-through rows at five corners, a power-down start on every read
+       run and 1-kbit reads at six conditions added 280 to 430 CPU minutes to
+       CI, and a 1-kbit read at sf would pass the read row's time-out.
      - Serious
      - Only the five reads under ripple at SAE_DLY = 2 start in power-down,
        and only the tt one holds the standby window; flow-through at k = 1
        runs at ss in CI, where its access is longest, and at tt, ff, sf and fs
-       in ``make corners``.
+       in ``make corners``. The 1-kbit testbench reads eight words from the
+       settled power-down state, at ss and fs only, with its other corners in
+       ``make corners``, and one read at ss was timed before its
+       configuration was written (2,050 CPU seconds beside seven other runs).
      - The sign-off run's time in the closing record of each landing;
-       ``doc/corners.rst``.
+       ``doc/corners.rst``; the 1-kbit configuration's rows ``read_ripple``,
+       ``access``, ``decoder_rows``, ``wordline_delay``, ``psrr``,
+       ``phase_margin`` and ``standby``, run by ``make signoff-1k`` outside
+       CI (pending ``kbit_ci``).
    * - P6
      - An ungated clkbuf_16 root draws about 19 uA at 200 MHz, 36 uA with the
        synchroniser, against 20 uA with the clock running.

@@ -7,6 +7,13 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/sequencer.sv
 export VERILOG_DEFINES = -DSYNTHESIS
+
+# row width, 4 at 256 bits and 6 at 1 kbit, set by scripts/flow.sh
+ifeq ($(SEQUENCER_ROW_BITS),)
+$(error SEQUENCER_ROW_BITS is not set, run the flow through scripts/flow.sh)
+endif
+export VERILOG_TOP_PARAMS = ROW_BITS $(SEQUENCER_ROW_BITS)
+
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # the flow unsets SDC_FILE before the clock tree stage

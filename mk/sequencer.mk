@@ -34,11 +34,12 @@ logic-rtl: build/sequencer/sequencer_tb.vvp
 
 # the same bench on the routed netlist, with the kit's functional models
 SEQUENCER_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+SEQUENCER_GATES_BENCH = $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.05 -DGATE_NETLIST \
+  $(SEQUENCER_KIT_VERILOG)/primitives.v $(SEQUENCER_KIT_VERILOG)/sky130_fd_sc_hd.v
 
 build/sequencer/sequencer_gates_tb.vvp: $(FLOW_RESULTS)/6_final.v $(SEQUENCER_TB)
 	@mkdir -p build/sequencer
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.05 -o $@ \
-	  $(SEQUENCER_KIT_VERILOG)/primitives.v $(SEQUENCER_KIT_VERILOG)/sky130_fd_sc_hd.v $^
+	$(SEQUENCER_GATES_BENCH) -o $@ $^
 
 logic-gates: build/sequencer/sequencer_gates_tb.vvp
 	$(VVP) -n $< +wake_clocks=$(WAKE_CLOCKS) > build/sequencer/sequencer_gates_tb.log; status=$$?; cat build/sequencer/sequencer_gates_tb.log; exit $$status

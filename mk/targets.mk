@@ -2,7 +2,7 @@
 
 # every word of the image at tt and fs, into doc/pattern.rst; PATTERN_ADDRESSES=0,1,7 reads a few
 pattern: build
-	$(PYTHON) scripts/pattern.py $(if $(PATTERN_ADDRESSES),--addresses $(PATTERN_ADDRESSES) --record build/pattern/subset.rst)
+	$(PYTHON) scripts/pattern.py --size $(SIZE) $(if $(PATTERN_ADDRESSES),--addresses $(PATTERN_ADDRESSES) --record build/pattern/subset.rst)
 
 # the sign-off command's own extraction and match of each drawn block
 lvs: layout netlist

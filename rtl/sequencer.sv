@@ -1,21 +1,23 @@
 `timescale 1ns / 1ps
 
-module sequencer (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       READ,
-    input  logic [5:0] ADDR,
-    input  logic [2:0] SAE_DLY,
-    input  logic       PD,
-    input  logic       FT,
-    input  logic [3:0] Q,
-    output logic [3:0] ROW,
-    output logic [3:0] CSEL,
-    output logic       WLEN,
-    output logic       SAE,
-    output logic       LRST,
-    output logic       WAKE,
-    output logic [3:0] DOUT
+module sequencer #(
+    parameter int ROW_BITS = 4
+) (
+    input  logic                CLK,
+    input  logic                RST_N,
+    input  logic                READ,
+    input  logic [ROW_BITS+1:0] ADDR,
+    input  logic [2:0]          SAE_DLY,
+    input  logic                PD,
+    input  logic                FT,
+    input  logic [3:0]          Q,
+    output logic [ROW_BITS-1:0] ROW,
+    output logic [3:0]          CSEL,
+    output logic                WLEN,
+    output logic                SAE,
+    output logic                LRST,
+    output logic                WAKE,
+    output logic [3:0]          DOUT
 );
 
     localparam int N_WAKE = 40;
@@ -111,7 +113,7 @@ module sequencer (
     end
 
     logic [2:0] remaining;    // clocks to the read's last, SAE_DLY at the start
-    logic [3:0] row_q;
+    logic [ROW_BITS-1:0] row_q;
     logic [3:0] column_q;     // bit 0 inverted, so that reset is all zeros
     logic [3:0] column_select;
     logic       sense_q;
@@ -173,7 +175,7 @@ module sequencer (
     // the registers whose two arms both vary: remaining, release_q, dout_gate
     // (which opens on fall k, or on rise k with FT high), ROW, CSEL and WLEN's
     // rising toggle
-    localparam int SELECTED = 14;
+    localparam int SELECTED = ROW_BITS + 10;
     logic [SELECTED-1:0] selected_idle;
     logic [SELECTED-1:0] selected_start;
     logic [SELECTED-1:0] selected_next;
@@ -181,7 +183,7 @@ module sequencer (
     assign selected_idle  = {remaining_step, release_idle, FT ? release_idle : last_idle,
                              row_q, column_q, wordline_on ^ launch_idle};
     assign selected_start = {next_delay, release_start, FT && release_start,
-                             ADDR[5:2], (4'b0001 << ADDR[1:0]) ^ 4'b0001, wordline_on ^ launch_start};
+                             ADDR[ROW_BITS+1:2], (4'b0001 << ADDR[1:0]) ^ 4'b0001, wordline_on ^ launch_start};
 
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__and2_4 start_gate (.A(READ), .B(ready), .X(start));
@@ -208,7 +210,7 @@ module sequencer (
             // the DOUT clock gate's setup at ss
             busy                              <= start || advance;
             last_q                            <= !start && last_idle;
-            {remaining, release_q, dout_gate} <= selected_next[13:9];
+            {remaining, release_q, dout_gate} <= selected_next[SELECTED-1:SELECTED-5];
         end
     end
 
@@ -232,10 +234,10 @@ module sequencer (
 
     always_ff @(posedge select_clock or negedge run_n) begin
         if (!run_n) begin
-            row_q    <= 4'd0;
+            row_q    <= '0;
             column_q <= 4'b0000;
         end else begin
-            {row_q, column_q} <= selected_next[8:1];
+            {row_q, column_q} <= selected_next[ROW_BITS+4:1];
         end
     end
 

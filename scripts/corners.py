@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "corners/crossings.toml"
+KBIT_CONFIG = "signoff/tatrom_1k.toml"
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.MULTILINE)
 
 CROSSING_BENCHES = ["read_crossing", "wordline", "psrr", "stability"]
@@ -44,7 +45,8 @@ def cases():
     found.append(("edge_sweep", "One supply edge stepped through the read window", ["read_edge"],
                   ["--corner", "fs,ss", "--at", "edge_ns=" + ",".join(f"{t:g}" for t in EDGE_STEPS_NS),
                    "--at", "edge_sign=1,-1"]))
-    return found
+    found.append(("kbit_reads", "1-kbit reads at tt, ff and sf", ["read"], ["--corner", "tt,ff,sf"], KBIT_CONFIG))
+    return [case if len(case) == 5 else case + (CONFIG,) for case in found]
 
 
 def run_figures(folder):
@@ -158,8 +160,8 @@ def commit():
     return head + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
 
 
-def command_of(name, benches, options, jobs, out, schematic):
-    return (["signoff", "sim", CONFIG, *benches, *options, "-j", str(jobs), "--out", f"{out}/{name}"]
+def command_of(name, benches, options, config, jobs, out, schematic):
+    return (["signoff", "sim", config, *benches, *options, "-j", str(jobs), "--out", f"{out}/{name}"]
             + (["--schematic"] if schematic else []))
 
 
@@ -186,10 +188,10 @@ def main():
 
     (ROOT / args.out).mkdir(parents=True, exist_ok=True)
     worst = 0
-    for number_of, (name, title, benches, options) in enumerate(chosen, 1):
+    for number_of, (name, title, benches, options, config) in enumerate(chosen, 1):
         if args.record_only:
             break
-        command = command_of(name, benches, options, args.jobs, args.out, args.schematic)
+        command = command_of(name, benches, options, config, args.jobs, args.out, args.schematic)
         print(f"make corners: case {number_of} of {len(chosen)}, {name}: {' '.join(command)}", flush=True)
         start = time.time()
         (ROOT / args.out / f"{name}.commit").write_text(commit() + "\n")
@@ -201,7 +203,7 @@ def main():
               flush=True)
 
     results = []
-    for name, title, benches, options in chosen:
+    for name, title, *_ in chosen:
         log = ROOT / args.out / f"{name}.log"
         made_on, command = (ROOT / args.out / f"{name}.{suffix}" for suffix in ("commit", "command"))
         if not log.exists() or not made_on.exists() or not command.exists():
@@ -209,7 +211,7 @@ def main():
         results.append((title, command.read_text().split(), made_on.read_text().strip(),
                         row_table(ROOT / args.out / name), run_figures(ROOT / args.out / name),
                         netlist_line(log)))
-    left_out = [(name, title) for name, title, _, _ in cases() if name not in {c[0] for c in chosen}]
+    left_out = [(name, title) for name, title, *_ in cases() if name not in {c[0] for c in chosen}]
     record(results, netlists, ROOT / args.record, left_out)
     return worst
 

@@ -2,7 +2,15 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+
+# one run for each macro size, in a folder of its own
+size=${1:-256}
+case $size in
+    256) work=$root/build/flow row_bits=4 ;;
+    1k) work=$root/build/flow_1k row_bits=6 ;;
+    *) echo "flow: unknown size $size, give 256 or 1k" >&2; exit 2 ;;
+esac
+
 : "${FLOW_HOME:=/opt/orfs/flow}"
 : "${PDK_ROOT:=/opt/pdk}"
 export PDK_ROOT
@@ -22,6 +30,7 @@ for target in synth floorplan place cts route finish; do
     if ! make -C "$FLOW_HOME" \
         DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" \
+        SEQUENCER_ROW_BITS="$row_bits" \
         NUM_CORES="$(nproc)" \
         "$target" >> "$log" 2>&1; then
         tail -n 40 "$log"

@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tatrom import ngspice, read_post  # noqa: E402
+from tatrom.deck_1k import expanded  # noqa: E402
 from tatrom.image import load_hex  # noqa: E402
-from tatrom.stimulus import stimulus  # noqa: E402
+from tatrom.stimulus import SIZES, size_path, stimulus, words_of  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = ("wl_driver", "colmux4", "conveyor", "refmirror", "latch", "bias")
@@ -63,10 +64,11 @@ def netlists():
     return chosen
 
 
-def deck(folder, entry, temp, addresses, cells):
-    (folder / "stimulus.spice").write_text(stimulus(addresses))
-    body = (ROOT / "benches" / "read.sp").read_text()
-    body = body.replace("$ROOT/build/spice/read_stimulus.spice", str(folder / "stimulus.spice"))
+def deck(folder, entry, temp, addresses, cells, size="256"):
+    (folder / "stimulus.spice").write_text(stimulus(addresses, size=size))
+    body = (ROOT / "benches" / "read.sp").read_text() if size == "256" else expanded("read")
+    stimulus_file = "read_stimulus.spice" if size == "256" else f"read_stimulus_{size}.spice"
+    body = body.replace(f"$ROOT/build/spice/{stimulus_file}", str(folder / "stimulus.spice"))
     body = body.replace("$ROOT", str(ROOT))
     title, rest = body.split("\n", 1)
     ripple_dc = entry.get("params", {}).get("ripple_dc", 0.0)
@@ -86,12 +88,13 @@ def main():
     parser.add_argument("--address", type=int, required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--size", choices=SIZES, default="256")
     args = parser.parse_args()
-    if not 0 <= args.address < 64:
-        parser.error("addresses run from 0 to 63")
+    if not 0 <= args.address < words_of(args.size):
+        parser.error(f"addresses run from 0 to {words_of(args.size) - 1}")
     entry = corner(args.corner)
     temp = entry["temp"] if args.temp is None else args.temp
-    words = load_hex(ROOT / "data" / "image.hex")
+    words = load_hex(size_path(args.size, "image"), words_of(args.size))
     target = words[args.address]
     addresses = [priming_address(words, target), args.address]
 
@@ -100,7 +103,7 @@ def main():
         print(f"{cell}: {kind}, {path.relative_to(ROOT)}")
 
     folder = Path(tempfile.mkdtemp(prefix="read_", dir=ROOT / "build"))
-    (folder / "read.sp").write_text(deck(folder, entry, temp, addresses, cells))
+    (folder / "read.sp").write_text(deck(folder, entry, temp, addresses, cells, args.size))
     run = ngspice.run(folder / "read.sp")
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / "read_waves.txt").exists():

@@ -10,9 +10,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RESULTS = ROOT / "build/flow/results/sky130hd/sequencer/base"
-LOGS = ROOT / "build/flow/logs/sky130hd/sequencer/base"
-REPORTS = ROOT / "build/flow/reports/sky130hd/sequencer/base"
+
+# the flow's folder for each macro size (scripts/flow.sh)
+WORK = {"256": ROOT / "build/flow", "1k": ROOT / "build/flow_1k"}
+DESIGN = "sky130hd/sequencer/base"
 
 # setup is judged at the slow corners and hold at all three
 CORNERS = (
@@ -161,23 +162,37 @@ def figures(args):
     return lines
 
 
+def flow_paths(size):
+    """Routed database, route log, router report and timing log folder of one size's flow."""
+    work = WORK[size]
+    return {
+        "odb": work / "results" / DESIGN / "6_final.odb",
+        "route_log": work / "logs" / DESIGN / "5_2_route.log",
+        "drc_report": work / "reports" / DESIGN / "5_route_drc.rpt",
+        "log_dir": work / "timing",
+    }
+
+
 def main(argv=None):
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--odb", type=Path, default=RESULTS / "6_final.odb")
+    parser.add_argument("--size", choices=sorted(WORK), default="256", help="macro size whose flow is timed")
+    parser.add_argument("--odb", type=Path)
     parser.add_argument("--sdc", type=Path, default=ROOT / "flow/constraint.sdc")
-    parser.add_argument("--route-log", type=Path, default=LOGS / "5_2_route.log")
-    parser.add_argument("--drc-report", type=Path, default=REPORTS / "5_route_drc.rpt")
+    parser.add_argument("--route-log", type=Path)
+    parser.add_argument("--drc-report", type=Path)
     parser.add_argument("--liberty-dir", type=Path,
                         default=pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/lib")
     parser.add_argument("--rcx-rules", type=Path,
                         default=flow_home / "platforms/sky130hd/rcx_patterns.rules")
     parser.add_argument("--script", type=Path, default=ROOT / "scripts/flow_timing.tcl")
     parser.add_argument("--openroad", default="openroad")
-    parser.add_argument("--log-dir", type=Path, default=ROOT / "build/flow/timing",
-                        help="openroad's report of each corner")
+    parser.add_argument("--log-dir", type=Path, help="openroad's report of each corner")
     args = parser.parse_args(argv)
+    for name, path in flow_paths(args.size).items():
+        if getattr(args, name) is None:
+            setattr(args, name, path)
 
     try:
         lines = figures(args)

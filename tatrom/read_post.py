@@ -7,10 +7,10 @@ import sys
 from pathlib import Path
 
 from tatrom import timing
-from tatrom.image import BITS, ROOT, load_hex, load_order
+from tatrom.image import BITS, GROUPS, load_hex, load_order
 from tatrom.measure import (MeasureError, average, crossings, first_crossing, largest_departure,
                             load_pairs, load_waves, logic_level, print_figures, value_at, wave)
-from tatrom.stimulus import RIPPLE_DELAY_NS
+from tatrom.stimulus import RIPPLE_DELAY_NS, SIZES, size_path, words_of
 
 NS = 1e-9
 FLOW_THROUGH_MARGIN_NS = 0.5
@@ -238,7 +238,7 @@ def figures(time, waves, meta, words, order):
                      f"{bad} bad bits, X dip {dip:.1f} mV rise {rise:.1f} mV, ripple edges rising/falling ns from {near}")
         previous = expected
 
-    wordlines = [wave(waves, f"v(xdut.wl{r})") for r in range(16)]
+    wordlines = [wave(waves, f"v(xdut.wl{r})") for r in range(len(words) // GROUPS)]
     early = early_wordlines(time, wordlines, supply, timing.read_start(0, shift) * NS)
     if early:
         lines.append(f"{early} wordline pulses before the first read: a READ was taken in power-down "
@@ -270,14 +270,18 @@ def figures(time, waves, meta, words, order):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--image", default=str(ROOT / "data" / "image.hex"))
-    parser.add_argument("--order", default=str(ROOT / "data" / "read_order.txt"))
+    parser.add_argument("--size", choices=SIZES, default="256")
+    parser.add_argument("--image", help="the size's own image unless given")
+    parser.add_argument("--order", help="the size's own read order unless given")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
+    words = words_of(args.size)
     try:
         time, waves = load_waves(folder / "read_waves.txt")
         meta = load_meta(folder / "read_meta.txt")
-        result, lines = figures(time, waves, meta, load_hex(args.image), load_order(args.order))
+        image = load_hex(args.image or size_path(args.size, "image"), words)
+        order = load_order(args.order or size_path(args.size, "order"), words)
+        result, lines = figures(time, waves, meta, image, order)
     except (OSError, MeasureError, ValueError) as error:
         print(f"read_post: {error}", file=sys.stderr)
         return 1

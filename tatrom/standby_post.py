@@ -6,9 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-from tatrom.image import ROOT, load_hex
+from tatrom.image import load_hex
 from tatrom.measure import (MeasureError, average, crossings, first_crossing, load_pairs, load_waves,
                             print_figures, value_at, wave)
+from tatrom.stimulus import SIZES, size_path, words_of
 
 NS = 1e-9
 RECORD = ("vdd_dc", "pd_rise", "t_stop", "window", "zero_address")
@@ -77,13 +78,15 @@ def figures(time, waves, meta, words):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--image", default=str(ROOT / "data" / "image.hex"))
+    parser.add_argument("--size", choices=SIZES, default="256")
+    parser.add_argument("--image", help="the size's own image unless given")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
         time, waves = load_waves(folder / "standby_waves.txt")
         meta = load_meta(folder / "standby_meta.txt")
-        result, lines = figures(time, waves, meta, load_hex(args.image))
+        words = load_hex(args.image or size_path(args.size, "image"), words_of(args.size))
+        result, lines = figures(time, waves, meta, words)
     except (OSError, MeasureError, ValueError) as error:
         print(f"standby_post: {error}", file=sys.stderr)
         return 1

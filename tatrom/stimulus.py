@@ -4,9 +4,23 @@ import argparse
 from pathlib import Path
 
 from tatrom import timing
-from tatrom.image import load_order, read_order
+from tatrom.image import ROOT, load_order
 
 RIPPLE_DELAY_NS = 0.08
+
+# address width, image and read order of the read testbench at each size of the macro
+SIZES = {
+    "256": {"address_bits": 6, "image": "data/image.hex", "order": "data/read_order.txt"},
+    "1k": {"address_bits": 8, "image": "data/image_1k.hex", "order": "data/read_order_1k.txt"},
+}
+
+
+def words_of(size):
+    return 1 << SIZES[size]["address_bits"]
+
+
+def size_path(size, key):
+    return ROOT / SIZES[size][key]
 
 
 def pwl(name, node, levels, initial=0, high="vdd", delay=None, ground="0"):
@@ -31,7 +45,7 @@ def pulses(clocks):
     return levels
 
 
-def stimulus(addresses, n_wake=None):
+def stimulus(addresses, n_wake=None, size="256"):
     """Reads of these addresses from the testbench's first read, moved by the deck's shift.
 
     The deck sets shift to window_shift or short_shift for a start in power-down and
@@ -63,7 +77,7 @@ def stimulus(addresses, n_wake=None):
                  pulses([short["read_in_standby_clock"], short["read_in_wake_clock"]]),
                  high="vdd*pd_start", delay=delay)
     lines.append("Rread read_src read 50")
-    for bit in range(6):
+    for bit in range(SIZES[size]["address_bits"]):
         levels = [(t, (a >> bit) & 1) for t, a in zip(change, addresses)]
         lines += pwl(f"addr{bit}", f"addr{bit}", levels, delay="shift")
         lines.append(f"Raddr{bit} addr{bit}_src addr{bit} 50")
@@ -90,13 +104,15 @@ def main():
                         help="read these addresses instead of the testbench's sixteen")
     parser.add_argument("--order", help="read the addresses listed in this file")
     parser.add_argument("--rtl", default=str(timing.SEQUENCER_RTL), help="sequencer RTL that sets N_WAKE")
+    parser.add_argument("--size", choices=SIZES, default="256")
     args = parser.parse_args()
     if args.address and args.order:
         parser.error("--address and --order exclude each other")
-    addresses = args.address or (load_order(args.order) if args.order else read_order())
-    if any(not 0 <= a < 64 for a in addresses):
-        parser.error("addresses run from 0 to 63")
-    Path(args.output).write_text(stimulus(addresses, timing.wake_clocks(args.rtl)))
+    words = words_of(args.size)
+    addresses = args.address or load_order(args.order or size_path(args.size, "order"), words)
+    if any(not 0 <= a < words for a in addresses):
+        parser.error(f"addresses run from 0 to {words - 1}")
+    Path(args.output).write_text(stimulus(addresses, timing.wake_clocks(args.rtl), args.size))
 
 
 if __name__ == "__main__":

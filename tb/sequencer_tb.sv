@@ -1,27 +1,39 @@
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(
+    parameter int ROW_BITS = 4
+);
 
-    localparam int HALVES = 4096;
+    localparam int ADDRESS_BITS = ROW_BITS + 2;
+    localparam int ROWS = 1 << ROW_BITS;
+    localparam int WORDS = 1 << ADDRESS_BITS;
+
+    // each row past 16 adds four reads of eight clocks to the first sweep
+    localparam int HALVES = 4096 + 64 * (ROWS - 16);
     localparam real CLOCK_START = 10.0;
 
-    logic       CLK;
-    logic       RST_N;
-    logic       READ;
-    logic [5:0] ADDR;
-    logic [2:0] SAE_DLY;
-    logic       PD;
-    logic       FT;
-    logic [3:0] Q;
-    logic [3:0] ROW;
-    logic [3:0] CSEL;
-    logic       WLEN;
-    logic       SAE;
-    logic       LRST;
-    logic       WAKE;
-    logic [3:0] DOUT;
+    logic                    CLK;
+    logic                    RST_N;
+    logic                    READ;
+    logic [ADDRESS_BITS-1:0] ADDR;
+    logic [2:0]              SAE_DLY;
+    logic                    PD;
+    logic                    FT;
+    logic [3:0]              Q;
+    logic [ROW_BITS-1:0]     ROW;
+    logic [3:0]              CSEL;
+    logic                    WLEN;
+    logic                    SAE;
+    logic                    LRST;
+    logic                    WAKE;
+    logic [3:0]              DOUT;
 
+    // the routed netlist has no parameter, since the flow fixed its width
+`ifdef GATE_NETLIST
     sequencer dut (
+`else
+    sequencer #(.ROW_BITS(ROW_BITS)) dut (
+`endif
         .CLK(CLK), .RST_N(RST_N), .READ(READ), .ADDR(ADDR), .SAE_DLY(SAE_DLY), .PD(PD), .FT(FT),
         .Q(Q), .ROW(ROW), .CSEL(CSEL), .WLEN(WLEN), .SAE(SAE), .LRST(LRST), .WAKE(WAKE), .DOUT(DOUT)
     );
@@ -29,6 +41,9 @@ module sequencer_tb;
     int wake_clocks;
 
     initial begin
+        if ($bits(dut.ADDR) != ADDRESS_BITS || $bits(dut.ROW) != ROW_BITS)
+            $fatal(1, "sequencer_tb: the sequencer has %0d address bits, the bench %0d",
+                   $bits(dut.ADDR), ADDRESS_BITS);
         if (!$value$plusargs("wake_clocks=%d", wake_clocks) || wake_clocks < 1)
             $fatal(1, "sequencer_tb: no +wake_clocks=N, the rtl's N_WAKE");
     end
@@ -48,7 +63,7 @@ module sequencer_tb;
     endtask
 
     // rom contents
-    function automatic logic [3:0] word(input logic [5:0] address);
+    function automatic logic [3:0] word(input logic [ADDRESS_BITS-1:0] address);
         return 4'(address * 11 + 5) ^ 4'(address >> 2);
     endfunction
 
@@ -79,9 +94,9 @@ module sequencer_tb;
     // latch stand-in: the word is valid 0.5 ns after SAE if the address held
     // since LRST fell, and unknown while LRST holds the latches in reset. Parked
     // in power-down, a latch holds some level, here 1010.
-    logic       resolved = 1'b0;
-    logic [5:0] sensed_address;
-    wire  [5:0] selected_address = {ROW, column_index(CSEL)};
+    logic                    resolved = 1'b0;
+    logic [ADDRESS_BITS-1:0] sensed_address;
+    wire  [ADDRESS_BITS-1:0] selected_address = {ROW, column_index(CSEL)};
 
     always @(negedge LRST) sensed_address = selected_address;
     always @(posedge LRST) resolved = 1'b0;
@@ -95,21 +110,21 @@ module sequencer_tb;
                (resolved && selected_address === sensed_address) ? word(sensed_address) : 4'bxxxx;
 
     // expected outputs in every half cycle
-    logic       expected_wlen [HALVES];
-    logic       expected_lrst [HALVES];
-    logic       expected_sae  [HALVES];
-    logic [3:0] expected_row  [HALVES];
-    logic [3:0] expected_csel [HALVES];
-    logic [3:0] expected_dout [HALVES];
-    logic       expected_wake [HALVES];
-    int         reads_expected = 0;
+    logic                expected_wlen [HALVES];
+    logic                expected_lrst [HALVES];
+    logic                expected_sae  [HALVES];
+    logic [ROW_BITS-1:0] expected_row  [HALVES];
+    logic [3:0]          expected_csel [HALVES];
+    logic [3:0]          expected_dout [HALVES];
+    logic                expected_wake [HALVES];
+    int                  reads_expected = 0;
 
     task automatic expect_reset(input int from);
         for (int h = from; h < HALVES; h++) begin
             expected_wlen[h] = 1'b0;
             expected_lrst[h] = 1'b1;
             expected_sae[h]  = 1'b0;
-            expected_row[h]  = 4'd0;
+            expected_row[h]  = '0;
             expected_csel[h] = 4'b0001;
             expected_dout[h] = 4'd0;
             expected_wake[h] = 1'b0;
@@ -117,7 +132,7 @@ module sequencer_tb;
     endtask
 
     // with FT high DOUT shows the word from rise k instead of fall k
-    task automatic expect_read(input int start, input logic [5:0] address, input logic [2:0] delay);
+    task automatic expect_read(input int start, input logic [ADDRESS_BITS-1:0] address, input logic [2:0] delay);
         int k = (delay == 0) ? 1 : delay;
         int launch = (k > 2) ? k - 2 : 0;
         int shown = start + 2 * k + ((FT === 1'b1) ? 0 : 1);
@@ -126,7 +141,7 @@ module sequencer_tb;
             expected_wlen[h] = (h >= start + 2 * launch && h < start + 2 * k + 1);
             expected_lrst[h] = !(h >= start + 2 * k - 1 && h < start + 2 * k + 2);
             expected_sae[h]  = (h >= start + 2 * k && h < start + 2 * k + 2);
-            expected_row[h]  = address[5:2];
+            expected_row[h]  = address[ADDRESS_BITS-1:2];
             expected_csel[h] = 4'b0001 << address[1:0];
             expected_wake[h] = 1'b0;
             if (h >= shown)
@@ -142,7 +157,7 @@ module sequencer_tb;
             expected_wlen[h] = 1'b0;
             expected_lrst[h] = 1'b0;
             expected_sae[h]  = 1'b1;
-            expected_row[h]  = 4'd0;
+            expected_row[h]  = '0;
             expected_csel[h] = 4'b0001;
             if (cut)
                 expected_dout[h] = 4'bxxxx;
@@ -158,7 +173,7 @@ module sequencer_tb;
             expected_wlen[h] = 1'b0;
             expected_lrst[h] = 1'b1;
             expected_sae[h]  = 1'b0;
-            expected_row[h]  = 4'd0;
+            expected_row[h]  = '0;
             expected_csel[h] = 4'b0001;
             expected_wake[h] = (h < rise + 2 + 2 * wake_clocks);
         end
@@ -172,9 +187,9 @@ module sequencer_tb;
     // a bit at a time, since Icarus 12 gave an unknown for the concatenation
     // of these outputs while every bit was known
     function automatic bit outputs_known();
-        logic [15:0] outputs;
+        logic [ROW_BITS+11:0] outputs;
         outputs = {ROW, CSEL, WLEN, SAE, LRST, WAKE, DOUT};
-        for (int b = 0; b < 16; b++)
+        for (int b = 0; b < $bits(outputs); b++)
             if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1)
                 return 1'b0;
         return 1'b1;
@@ -240,7 +255,7 @@ module sequencer_tb;
         #1;
     endtask
 
-    task automatic issue_read(input logic [5:0] address, input logic [2:0] delay, input bit accepted);
+    task automatic issue_read(input logic [ADDRESS_BITS-1:0] address, input logic [2:0] delay, input bit accepted);
         after_fall();
         READ = 1'b1;
         ADDR = address;
@@ -258,7 +273,7 @@ module sequencer_tb;
 
     // hold READ high from the fall ahead of rising half `first` through the
     // next rising edge: the first edge must ignore it and the second accept it
-    task automatic read_at_wake_end(input int first, input logic [5:0] address);
+    task automatic read_at_wake_end(input int first, input logic [ADDRESS_BITS-1:0] address);
         while (half + 1 < first)
             after_fall();
         check(half + 1 == first, $sformatf("READ for half %0d set in half %0d", first, half));
@@ -275,7 +290,7 @@ module sequencer_tb;
 
     // RST_N low from 2.2 ns after the next rising edge for two clocks, then a
     // read at k = 2 and `after` idle clocks
-    task automatic reset_then_read(input logic [5:0] address, input int after);
+    task automatic reset_then_read(input logic [ADDRESS_BITS-1:0] address, input int after);
         @(posedge CLK);
         #2.2;
         assert_reset_now();
@@ -304,13 +319,13 @@ module sequencer_tb;
         if (!outputs_known())
             reset_unknowns++;
         check(outputs_known() && WLEN === 1'b0 && LRST === 1'b1 && SAE === 1'b0 &&
-              ROW === 4'd0 && CSEL === 4'b0001 && DOUT === 4'd0,
+              ROW === '0 && CSEL === 4'b0001 && DOUT === 4'd0,
               "outputs at asynchronous reset");
     endtask
 
     initial begin
         READ = 1'bx;
-        ADDR = 6'bx;
+        ADDR = 'x;
         SAE_DLY = 3'bx;
         RST_N = 1'bx;
         PD = 1'b0;
@@ -323,7 +338,7 @@ module sequencer_tb;
         checking = 1;
         idle(3);
         READ = 1'b0;
-        ADDR = 6'd0;
+        ADDR = '0;
         SAE_DLY = 3'd0;
         idle(2);
         RST_N = 1'b1;
@@ -333,8 +348,8 @@ module sequencer_tb;
         for (int set = 0; set < 4; set++) begin
             logic [2:0] delay;
             delay = (set == 0) ? 3'd0 : (set == 1) ? 3'd1 : (set == 2) ? 3'd6 : 3'd7;
-            for (int j = 0; j < 16; j++) begin
-                issue_read(6'(4 * j + ((j + set) % 4)), delay, 1);
+            for (int j = 0; j < ROWS; j++) begin
+                issue_read(ADDRESS_BITS'(4 * j + ((j + set) % 4)), delay, 1);
                 idle(6);
             end
         end
@@ -349,43 +364,43 @@ module sequencer_tb;
             delay = (set == 0) ? 3'd0 : (set == 1) ? 3'd1 : (set == 2) ? 3'd6 : 3'd7;
             k = (delay == 0) ? 1 : int'(delay);
             for (int j = 0; j < 4; j++) begin
-                issue_read(6'(16 * j + 5 * set + 2), delay, 1);
+                issue_read(ADDRESS_BITS'(WORDS / 4 * j + 5 * set + 2), delay, 1);
                 idle(k - 1);
             end
             idle(1);
-            issue_read(6'(13 * set + 7), delay, 1);
+            issue_read(ADDRESS_BITS'(13 * set + 7), delay, 1);
             idle(k + 4);
         end
 
         // asynchronous reset while idle, with the tree stopped
-        reset_then_read(6'd27, 6);
+        reset_then_read(ADDRESS_BITS'(27), 6);
 
         // read and delay requests while busy are ignored
-        issue_read(6'd37, 3'd6, 1);
-        issue_read(6'd12, 3'd2, 0);
+        issue_read(ADDRESS_BITS'(37), 3'd6, 1);
+        issue_read(ADDRESS_BITS'(12), 3'd2, 0);
         idle(1);
-        issue_read(6'd50, 3'd1, 0);
+        issue_read(ADDRESS_BITS'(50), 3'd1, 0);
         SAE_DLY = 3'd3;
         idle(6);
 
         // read held high at k = 1 chains a read every second clock
         after_fall();
         READ = 1'b1;
-        ADDR = 6'd21;
+        ADDR = ADDRESS_BITS'(21);
         SAE_DLY = 3'd1;
         for (int n = 0; n < 4; n++) begin
             expect_read(half + 1, ADDR, 3'd1);
             after_fall();
-            ADDR = ADDR + 6'd9;
+            ADDR = ADDR + ADDRESS_BITS'(9);
             after_fall();
         end
         READ = 1'b0;
         idle(4);
 
         // asynchronous reset in the middle of a read
-        issue_read(6'd63, 3'd4, 1);
+        issue_read(ADDRESS_BITS'(WORDS - 1), 3'd4, 1);
         idle(3);
-        reset_then_read(6'd42, 8);
+        reset_then_read(ADDRESS_BITS'(42), 8);
 
         // power-down from idle with the clock running; READ while PD is high
         // and through the count is ignored
@@ -398,7 +413,7 @@ module sequencer_tb;
             #1;
             check_parked("at PD from idle");
             idle(2);
-            issue_read(6'd9, 3'd2, 0);
+            issue_read(ADDRESS_BITS'(9), 3'd2, 0);
             idle(2);
             PD = 1'b0;
             rise = half + 1;
@@ -406,8 +421,8 @@ module sequencer_tb;
             #1;
             check_waking("at PD's fall");
             idle(3);
-            issue_read(6'd13, 3'd1, 0);
-            read_at_wake_end(rise + 2 + 2 * wake_clocks, 6'd29);
+            issue_read(ADDRESS_BITS'(13), 3'd1, 0);
+            read_at_wake_end(rise + 2 + 2 * wake_clocks, ADDRESS_BITS'(29));
             idle(6);
         end
 
@@ -416,7 +431,7 @@ module sequencer_tb;
         begin
             int rise;
 
-            issue_read(6'd44, 3'd2, 1);
+            issue_read(ADDRESS_BITS'(44), 3'd2, 1);
             after_fall();
             PD = 1'b1;
             expect_power_down(half, 1);
@@ -426,7 +441,7 @@ module sequencer_tb;
             PD = 1'b0;
             rise = half + 1;
             expect_wake(half, rise);
-            read_at_wake_end(rise + 2 + 2 * wake_clocks, 6'd51);
+            read_at_wake_end(rise + 2 + 2 * wake_clocks, ADDRESS_BITS'(51));
             idle(6);
         end
 
@@ -450,13 +465,13 @@ module sequencer_tb;
             rise = half + 1;
             expect_wake(half + 1, rise);
             READ = 1'b1;
-            ADDR = 6'd3;
+            ADDR = ADDRESS_BITS'(3);
             SAE_DLY = 3'd1;
             #1;
             clock_run = 1;
             after_fall();
             READ = 1'b0;
-            read_at_wake_end(rise + 2 + 2 * wake_clocks, 6'd60);
+            read_at_wake_end(rise + 2 + 2 * wake_clocks, ADDRESS_BITS'(60));
             idle(6);
         end
 
@@ -479,7 +494,7 @@ module sequencer_tb;
             PD = 1'b0;
             rise = half + 1;
             expect_wake(half, rise);
-            read_at_wake_end(rise + 2 + 2 * wake_clocks, 6'd18);
+            read_at_wake_end(rise + 2 + 2 * wake_clocks, ADDRESS_BITS'(18));
             idle(6);
         end
 
@@ -490,7 +505,7 @@ module sequencer_tb;
             logic [2:0] delay;
             delay = (set == 0) ? 3'd1 : (set == 1) ? 3'd2 : 3'd7;
             for (int j = 0; j < 8; j++) begin
-                issue_read(6'(8 * j + 3 * set + 1), delay, 1);
+                issue_read(ADDRESS_BITS'(WORDS / 8 * j + 3 * set + 1), delay, 1);
                 idle(6);
             end
         end
@@ -499,7 +514,7 @@ module sequencer_tb;
         begin
             int rise;
 
-            issue_read(6'd38, 3'd1, 1);
+            issue_read(ADDRESS_BITS'(38), 3'd1, 1);
             @(posedge CLK);
             #1;
             PD = 1'b1;
@@ -508,12 +523,12 @@ module sequencer_tb;
             PD = 1'b0;
             rise = half + 1;
             expect_wake(half, rise);
-            read_at_wake_end(rise + 2 + 2 * wake_clocks, 6'd7);
+            read_at_wake_end(rise + 2 + 2 * wake_clocks, ADDRESS_BITS'(7));
             idle(6);
         end
         FT = 1'b0;
         idle(2);
-        issue_read(6'd33, 3'd2, 1);
+        issue_read(ADDRESS_BITS'(33), 3'd2, 1);
         idle(8);
 
         checking = 0;

@@ -143,3 +143,18 @@ def test_command_counts_reported_violations(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert figures["route_violations_logged"] == "1"
     assert figures["route_violations"] == "2"
+
+
+def test_size_picks_the_flow_folder():
+    assert flow_timing.flow_paths("256")["odb"] == ROOT / "build/flow/results/sky130hd/sequencer/base/6_final.odb"
+    paths = flow_timing.flow_paths("1k")
+    assert paths["odb"] == ROOT / "build/flow_1k/results/sky130hd/sequencer/base/6_final.odb"
+    assert paths["route_log"] == ROOT / "build/flow_1k/logs/sky130hd/sequencer/base/5_2_route.log"
+    assert paths["log_dir"] == ROOT / "build/flow_1k/timing"
+
+
+def test_command_unknown_size_fails(tmp_path):
+    result = run_command(tmp_path, "--size", "4k")
+    assert result.returncode != 0
+    assert "invalid choice" in result.stderr
+    assert result.stdout == ""

@@ -257,6 +257,14 @@ def test_port_order_from_reference(tmp_path):
     assert output.read_text().splitlines()[1] == ".subckt small CLK Z Y B A VDD VSS"
 
 
+def test_subcircuit_name(tmp_path):
+    result, output = run_writer("gates_small.v", tmp_path, "--name", "small_1k")
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert lines[1].startswith(".subckt small_1k ")
+    assert lines[-1] == ".ends small_1k"
+
+
 def test_port_order_must_match(tmp_path):
     result, output = run_writer("gates_open_output.v", tmp_path,
                                 "--top", "open_output", "--ports-from", str(CASES / "gates_small.v"))

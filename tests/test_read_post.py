@@ -4,14 +4,20 @@ import numpy as np
 import pytest
 
 from tatrom import read_post, timing
-from tatrom.image import ROOT, load_hex
+from tatrom.image import ROOT, load_hex, load_order
 from tatrom.measure import MeasureError, average, crossings, largest_departure, load_waves
-from tatrom.stimulus import RIPPLE_DELAY_NS
+from tatrom.stimulus import RIPPLE_DELAY_NS, size_path, words_of
 
 SUPPLY = 1.8
-NAMES = (["v(clk)"] + [f"v(dout{b})" for b in range(4)] + ["i(vsup)", "v(vclamp)"]
-         + [f"v(xdut.q{b})" for b in range(4)] + ["v(xdut.sae)", "v(xdut.idle)"]
-         + [f"v(xdut.x{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(16)])
+
+
+def names_of(size="256"):
+    return (["v(clk)"] + [f"v(dout{b})" for b in range(4)] + ["i(vsup)", "v(vclamp)"]
+            + [f"v(xdut.q{b})" for b in range(4)] + ["v(xdut.sae)", "v(xdut.idle)"]
+            + [f"v(xdut.x{b})" for b in range(4)] + [f"v(xdut.wl{r})" for r in range(words_of(size) // 4)])
+
+
+NAMES = names_of()
 
 
 def ramp(time, at, width=0.2, low=0.0, high=SUPPLY):
@@ -23,7 +29,11 @@ def pulse(time, up, down):
     return ramp(time, up) - ramp(time, down)
 
 
-def words_and_order():
+def words_and_order(size="256"):
+    if size != "256":
+        # the first two reads of the size's own order, 0x0 then 0xF
+        words = load_hex(size_path(size, "image"), words_of(size))
+        return words, load_order(size_path(size, "order"), words_of(size))[:2]
     words = load_hex(ROOT / "data" / "image.hex")
     zero = words.index(0x0)
     ones = words.index(0xF)
@@ -46,7 +56,7 @@ def power_down_meta(plan, reads=2, n_wake=48):
 
 
 def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_bit=None, dip_mv=20.0,
-              shift=0.0):
+              shift=0.0, size="256"):
     time = np.arange(0, timing.stop_time(2, shift) + 0.001, 0.01)
     phase = np.mod(time, timing.CLOCK_NS)
     clock = SUPPLY * np.clip(np.where(phase < 2.5, phase / 0.2, (2.7 - phase) / 0.2), 0, 1)
@@ -73,9 +83,9 @@ def synthetic(access=(12.9, 13.4, 13.1, 12.7), q_at=(0.5, 0.5, 0.5, 0.5), stuck_
         idle -= pulse(time, e["rise0"] + 1.5, e["rise0"] + 13.0)
     waves["v(xdut.sae)"] = sae
     waves["v(xdut.idle)"] = idle
-    for r in range(16):
+    for r in range(words_of(size) // 4):
         waves[f"v(xdut.wl{r})"] = np.zeros_like(time)
-    words, order = words_and_order()
+    words, order = words_and_order(size)
     for i, address in enumerate(order):
         e = timing.read_events(i, 2, shift)
         waves[f"v(xdut.wl{address // 4})"] += pulse(time, e["rise0"] + 1.0, e["dout_edge"])
@@ -91,11 +101,11 @@ def write(folder, time, waves, names=NAMES, meta=None):
     (folder / "read_meta.txt").write_text(meta)
 
 
-def run(folder, capsys):
-    words, order = words_and_order()
+def run(folder, capsys, size="256"):
+    words, order = words_and_order(size)
     order_file = folder / "order.txt"
     order_file.write_text("".join(f"{a}\n" for a in order))
-    code = read_post.main(["--dir", str(folder), "--order", str(order_file)])
+    code = read_post.main(["--dir", str(folder), "--order", str(order_file), "--size", size])
     out = capsys.readouterr().out
     figures = {}
     for line in out.splitlines():
@@ -157,6 +167,20 @@ def test_a_read_without_its_wordline_fails(tmp_path, capsys):
     waves[f"v(xdut.wl{order[1] // 4})"] = np.zeros_like(time)
     write(tmp_path, time, waves)
     assert run(tmp_path, capsys)[0] != 0
+
+
+def test_the_1k_macro_is_judged_on_its_own_image_and_wordlines(tmp_path, capsys):
+    time, waves = synthetic(size="1k")
+    write(tmp_path, time, waves, names=names_of("1k"))
+    code, figures = run(tmp_path, capsys, size="1k")
+    assert code == 0
+    assert figures["bit_errors"] == 0
+    assert figures["access_ns"] == pytest.approx(13.4, abs=0.02)
+    words, order = words_and_order("1k")
+    assert order[0] // 4 >= 16
+    waves[f"v(xdut.wl{order[0] // 4})"] = np.zeros_like(time)
+    write(tmp_path, time, waves, names=names_of("1k"))
+    assert run(tmp_path, capsys, size="1k")[0] != 0
 
 
 def test_worst_access_in_both_orders(tmp_path, capsys):

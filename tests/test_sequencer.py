@@ -11,7 +11,7 @@ WAKE_CLOCKS = re.search(r"^ *localparam int N_WAKE = (\d+);", (ROOT / "rtl/seque
                         re.MULTILINE).group(1)
 
 
-def run_bench(tmp_path, sources, defines=()):
+def run_bench(tmp_path, sources, defines=(), check=True):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
 
@@ -25,17 +25,34 @@ def run_bench(tmp_path, sources, defines=()):
     run = subprocess.run(
         ["vvp", "-n", str(image), f"+wake_clocks={WAKE_CLOCKS}"], cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
+    if not check:
+        return run
     lines = run.stdout.strip().splitlines()
     assert run.returncode == 0, run.stdout + run.stderr
     assert lines and lines[-1].endswith(" passed, 0 failed"), run.stdout
     assert "reset_unknowns = 0" in lines
     assert int(lines[-1].split()[0]) > 0
-    return build
+    return build, lines
 
 
 def test_sequencer_rtl(tmp_path):
-    build = run_bench(tmp_path, ["rtl/sequencer.sv"], ["-Wall"])
+    build, lines = run_bench(tmp_path, ["rtl/sequencer.sv"], ["-Wall"])
     assert "warning" not in build.stderr.lower(), build.stderr
+    assert "reads = 124" in lines
+
+
+def test_sequencer_rtl_64_rows(tmp_path):
+    # every row is read once in each column set, so 64 rows add 192 reads
+    build, lines = run_bench(tmp_path, ["rtl/sequencer.sv"], ["-Wall", "-Psequencer_tb.ROW_BITS=6"])
+    assert "warning" not in build.stderr.lower(), build.stderr
+    assert "reads = 316" in lines
+
+
+def test_bench_refuses_the_other_size(tmp_path):
+    # a gate netlist keeps the width it was built with, which the bench checks
+    run = run_bench(tmp_path, ["rtl/sequencer.sv"], ["-DGATE_NETLIST", "-Psequencer_tb.ROW_BITS=6"], check=False)
+    assert run.returncode != 0
+    assert "the sequencer has 6 address bits, the bench 8" in run.stdout + run.stderr
 
 
 def test_sequencer_gates(tmp_path):
@@ -48,5 +65,5 @@ def test_sequencer_gates(tmp_path):
     run_bench(
         tmp_path,
         [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", "build/sequencer/sequencer.v"],
-        ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.05"],
+        ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.05", "-DGATE_NETLIST"],
     )
