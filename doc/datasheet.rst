@@ -335,6 +335,70 @@ rises on a read of a 0, where the clamp is cut off.
 Every word of the image is read at tt and at fs and 105 C by ``make pattern``,
 which records each word's value and access in ``doc/pattern.rst``.
 
+1-kbit macro
+------------
+
+The 1-kbit macro holds 256 words of 4 bits in 64 x 16 cells and reads them
+exactly as the 256-bit macro does, with the same pins except the address.
+ADDR[7:0] is sampled with READ, ADDR[7:2] selects the row and ADDR[1:0] the
+column group. Two 3-to-8 predecoders and 64 wordline drivers replace the
+2-to-4 predecoders and 16 drivers, and one reference column of 64 cells
+serves the four outputs through the same reference mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity
+     - 256 bits
+     - 1 kbit
+     - Run
+   * - Organisation
+     - 64 x 4, 16 x 16 cells
+     - 256 x 4, 64 x 16 cells
+     -
+   * - Address
+     - ADDR[5:0]
+     - ADDR[7:0]
+     -
+   * - Access, SAE_DLY = 2, under ripple, ss
+     - 13.571 ns
+     - 13.585 ns
+     - CI of 69999a2; ``make signoff-1k`` on 64729f0
+   * - Access, SAE_DLY = 2, under ripple, fs at 105 C
+     - 13.220 ns
+     - 13.233 ns
+     - the same
+   * - Supply current in those reads, ss and fs
+     - 0.541 and 0.427 mA
+     - 0.560 and 0.455 mA
+     - the same
+   * - Standby, PD high, clock stopped, tt
+     - 0.061 uA
+     - 0.106 uA
+     - the same
+   * - Wake-up count after PD's synchronised fall
+     - 40 clocks
+     - 40 clocks
+     - the same RTL constant; both reads above start in power-down
+   * - WLEN to the selected wordline's far end, worst corner
+     -
+     - 0.76 ns (ss)
+     - ``make signoff-1k`` on 64729f0
+   * - Transistors
+     - 2,841
+     - 4,451
+     - counted in the read testbenches' netlists of 64729f0
+   * - Sequencer cells after routing
+     - 143
+     - 151
+     - the flow of each size on 64729f0
+
+The 1-kbit figures are those of its own configuration, which is run outside
+CI. Its reads cover ss and fs at 105 C, and ``make corners`` runs the other
+three corners. The supply current in continuous reads on a clean supply and
+the wake-up testbench have not been run at 1 kbit.
+
 Layout
 ------
 

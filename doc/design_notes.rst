@@ -688,7 +688,6 @@ sense path is the same.
 With 64 drains on the bitline the stability testbench's sweep of the cell
 current found its lowest phase margin at 20 to 160 nA: 56.8 deg at tt,
 53.8 deg at ff and 53.2 deg at fs, against 62.3, 58.9 and 58.4 deg with 16
-drains (``signoff sim signoff/tatrom_1k.toml stability`` on the working tree
-of this change). The phase margin row is set at the cell's on-current, where
-the margin is 104 deg or more at both sizes, and no row judges the sweep's
-low end.
+drains (``make signoff-1k`` on 64729f0, and the CI run of 69999a2). The
+phase margin row is set at the cell's on-current, where the margin is
+104 deg or more at both sizes, and no row judges the sweep's low end.

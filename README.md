@@ -217,6 +217,62 @@ path's blocks are unchanged since.
 
 Open items are listed, with their reasons, in `signoff/pending`.
 
+## The 1-kbit macro
+
+`tatrom_1k` holds 256 words of 4 bits in 64 x 16 cells, typed from
+`data/image_1k.hex`, with ADDR[7:0] in place of ADDR[5:0] and every other pin
+of the 256-bit macro. ADDR[7:2] selects the row and ADDR[1:0] the column
+group. Its leaf cells are the same files at both sizes. The row decoder
+(`spice/row_decoder_1k.spice`) holds two 3-to-8 predecoders and 64
+`wl_driver` units. WLEN passes the 256-bit decoder's own first gate, so the
+sequencer's port sees the same load, and then three inverters into the 64
+drivers and the replica. One reference column of 64 cells, whose one coded
+cell sits on RWL, serves the four outputs through the same refmirror. The
+sequencer's RTL takes its row width as a parameter, and the flow routes it
+once for each size (151 cells at 1 kbit, 143 at 256 bits). The macro has
+4,451 transistors against 2,841.
+
+Its testbenches are those of the 256-bit macro on the 1-kbit netlists:
+`tatrom/deck_1k.py` rewrites each 256-bit deck with the 1-kbit netlists and
+instances in the build, and each `benches/*_1k.sp` includes its rewrite. The
+read testbench reads eight words that cover all sixteen predecoded lines,
+every column group and the four patterns, under ripple from the settled
+power-down state. A decoder testbench of its own steps through all 64
+addresses on the array's wordlines.
+
+The 1-kbit configuration, `signoff/tatrom_1k.toml`, is run by
+`make signoff-1k` and not by `make test`, because its runs cost five times
+its budget and would take CI past the landing's limit (pending `kbit_ci`).
+Its run on 64729f0 (`signoff run -j 4` on six cores, beside the 2-core CI run
+and `make corners`) took 52.6 minutes and 131 CPU minutes against the 25 of
+its budget, and ended SIGNOFF PASS, with every row met and both planted
+faults caught:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Eight words read under ripple | 0 bit errors | 0 | ss, fs |
+| Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.59 ns | ss |
+| Latch output valid ahead of the DOUT edge | at least 0 ns | 1.07 ns | ss |
+| X below VCLAMP on bits that read 1 | at most 50 mV | 32.9 mV | fs |
+| Addresses that raise a wrong wordline or miss their own | 0 | 0 | every corner |
+| WLEN at 50% to the selected wordline's far end at 50% | at most 2.5 ns | 0.76 ns | ss |
+| Rejection from VDD to the clamped bitline at 10 MHz, 64 drains | at least 14 dB | 33.3 dB | ff |
+| Clamp phase margin at I_on, 64 drains | at least 55 deg | 104.4 deg | ff |
+| OTA tail, OTA ceiling and clamp headroom | at least 40, 40, 100 mV | 105, 103, 202 mV | sf, fs, sf |
+| Standby current, PD high, clock stopped | at most 2 uA | 0.106 uA | tt |
+| Setup and hold slack of the routed 1-kbit sequencer, 5% derate | at least 0 ns | 0.0002 and 0.067 ns | ss_100C_1v60, ss_n40C_1v60 |
+| Router violations, and failed checks of the sequencer's bench at 64 rows | 0 | 0 and 0 | |
+
+Access is 13.585 ns at ss and 13.233 ns at fs, 0.015 and 0.013 ns longer than
+the 256-bit macro's in the CI run of 69999a2. The supply current over those
+reads is 0.560 and 0.455 mA, against 0.541 and 0.427 mA. The wake-up count is
+the same N_WAKE, and both reads start in power-down. The planted faults are
+two outputs of the low 3-to-8 predecoder swapped, caught by the decoder row
+(16 wrong addresses at every corner), and the sequencer's row register left at
+four bits, caught by the logic row (11,291 failed checks on the RTL). `make read SIZE=1k ADDR=5` read 0x0 at tt with 13.140 ns of access.
+`make pattern SIZE=1k` has not been run. The setup slack at ss_100C_1v60 is
+0.0002 ns, at a DOUT slave latch as at 256 bits.
+
 ## Layout
 
 | Block | Area | Placement and matching | Row on the block alone | Worst figure |
@@ -237,12 +293,15 @@ metals:
 ## Use
 
     make read ADDR=5          # reads one word at transistor level (CORNER=tt TEMP=27 by default)
+    make read SIZE=1k ADDR=5  # the same on the 1-kbit macro (ADDR up to 255)
+    make signoff-1k           # the 1-kbit configuration, which make test leaves out
     make test                 # builds everything from source, runs the tests and the sign-off
     make layout               # draws the four blocks into build/layout/*.gds
     make layout-png           # draws the layout pictures in doc/
     make corners              # crossings, back-to-back reads and the supply edge sweep, into doc/corners.rst
     make mismatch             # 200 offset samples at tt and ss, into doc/mismatch.rst
     make pattern              # every word of the image at tt and fs 105 C, into doc/pattern.rst
+    make pattern SIZE=1k      # every word of the 1-kbit image, into doc/pattern_1k.rst
     make model                # the model bench at every corner, into doc/model.rst
     make lvs                  # LVS of the four drawn blocks through the sign-off command's extraction
     make pex                  # their extracted netlists in build/pex/, with device and capacitor counts
