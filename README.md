@@ -193,7 +193,7 @@ in the layout by LVS; a row register left out of reset by the reset test
 (14 unknown outputs); and the reference cell's gate left on VDD by
 the standby row (178 uA at tt).
 
-Cost of the sign-off: CI in a clean clone took 3340 s (55.7 minutes) on 8 cores on 69999a2, against 4414 s on 04a5937 before the gated tree, and 331 CPU minutes for the whole run against 428; the sign-off's spec check took 2607 s of its own wall time against 3558 s. CI of 8d5b2e8 (the same circuits) in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`, with `make corners` on the other six cores for its first 115 minutes) was stopped at the landing's 120-minute limit, with two reads at SAE_DLY = 1 running and the last read at SAE_DLY = 1, the flow-through read, standby, wake and the planted faults not started; by then the sign-off's runs had used 227 CPU minutes (the two cores' busy time from the sign-off's start). Both miss the budgets of 35 minutes on 8 cores, 110 minutes on 2 cores and 150 CPU minutes for the sign-off (pending `ci_time`).
+Cost of the sign-off: CI in a clean clone took 3340 s (55.7 minutes) on 8 cores on 69999a2, against 4414 s on 04a5937 before the gated tree, and 331 CPU minutes for the whole run against 428; the sign-off's spec check took 2607 s of its own wall time against 3558 s. CI of 2157821 (the same circuits) in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) passed in 9759 s (163 minutes), with every configuration SIGNOFF PASS; the whole run used 309 CPU minutes (user and system time of `/usr/bin/time`), of which the 256-bit sign-off's runs took 299 (the two cores' busy time from its start to its end). The other six cores meanwhile ran the 1-kbit work, its sign-off and `make corners`, which share the memory bus. Both runs miss the budgets of 35 minutes on 8 cores, 110 minutes on 2 cores and 150 CPU minutes for the sign-off (pending `ci_time`).
 
 Outside the sign-off run, `make corners` (`doc/corners.rst`) ran on the
 circuits of f17f83d, with its cases started as separate concurrent commands.
