@@ -395,8 +395,9 @@ serves the four outputs through the same reference mirror.
      - the flow of each size on 64729f0
 
 The 1-kbit figures are those of its own configuration, which is run outside
-CI. Its reads cover ss and fs at 105 C, and ``make corners`` runs the other
-three corners. The supply current in continuous reads on a clean supply and
+CI. Its reads cover ss and fs at 105 C, and ``make corners`` read the eight
+words at tt, ff and sf with 0 bit errors and 13.17, 13.01 and 13.50 ns of
+access (``doc/corners_kbit_reads.rst``). The supply current in continuous reads on a clean supply and
 the wake-up testbench have not been run at 1 kbit.
 
 Layout

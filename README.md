@@ -269,7 +269,11 @@ reads is 0.560 and 0.455 mA, against 0.541 and 0.427 mA. The wake-up count is
 the same N_WAKE, and both reads start in power-down. The planted faults are
 two outputs of the low 3-to-8 predecoder swapped, caught by the decoder row
 (16 wrong addresses at every corner), and the sequencer's row register left at
-four bits, caught by the logic row (11,291 failed checks on the RTL). `make read SIZE=1k ADDR=5` read 0x0 at tt with 13.140 ns of access.
+four bits, caught by the logic row (11,291 failed checks on the RTL).
+`make read SIZE=1k ADDR=5` read 0x0 at tt with 13.140 ns of access.
+`make corners` read the eight words at tt, ff and sf on 64729f0 with 0 bit
+errors and 13.17, 13.01 and 13.50 ns of access, within 0.03 ns of the
+256-bit macro's at the same corners (`doc/corners_kbit_reads.rst`).
 `make pattern SIZE=1k` has not been run. The setup slack at ss_100C_1v60 is
 0.0002 ns, at a DOUT slave latch as at 256 bits.
 
