@@ -31,7 +31,9 @@ Pins
    * - RST_N
      - input
      - Asynchronous reset, active low. It turns the wordlines off, sets LRST,
-       clears DOUT, sets ROW to 0 and CSEL to 0001.
+       clears DOUT, sets ROW to 0 and CSEL to 0001. With PD low it skips the
+       wake-up count, so for the first read after power-up hold PD high until
+       RST_N has risen, then lower it (Wake-up).
    * - READ
      - input
      - Starts a read at the rising CLK edge that samples it high while the
@@ -142,6 +144,9 @@ it early, so RST_N should stay high from PD's fall until the first read.
 
 .. include:: datasheet_power_down.rst
 
+The figure with the clock running leaves out the sequencer cells' own
+capacitance, which takes it past 20 uA (Electrical characteristics).
+
 Flow-through
 ------------
 
@@ -237,9 +242,44 @@ sequencer from its routed netlist with the extracted capacitance of each net,
 while bias, the wordline drivers, the row decoder and the array were schematics
 with junction areas and estimated wire loads. The sign-off command words such a
 row "met on the schematic" because some blocks of the run are schematics. The
-record is that of ``signoff run signoff/tatrom.toml`` in the clean-clone CI
-run of 69999a2 on 8 cores, whose circuits, testbenches, model and flow are
-those of this datasheet's commit.
+record is that of ``signoff run -j 5 signoff/tatrom.toml`` on a2443e3, whose
+circuits, testbenches, model and flow are those of this datasheet's commit.
+
+The sequencer's sky130_fd_sc_hd cells are simulated from the kit's SPICE
+netlists, which carry no junction areas and no wiring inside the cell, so the
+supply currents, the standby current with the clock running and the
+sequencer's delays in the whole-circuit testbenches leave out the cells' own
+capacitance (the timing rows of the routed sequencer use the kit's Liberty). The sign-off run's read decks,
+run again by hand with each of those cells replaced by Magic's extraction of
+the kit's layout (capacitance and junction areas), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Kit's cell netlists (the record)
+     - Cells' extracted layouts
+   * - Supply current in power-down with the clock running at 200 MHz, under
+       ripple, tt (row at most 20 uA)
+     - 9.81 uA, met
+     - 21.26 uA, not met
+   * - Supply current in continuous reads, clean supply, tt (at most 1.2 mA)
+     - 0.565 mA
+     - 0.640 mA
+   * - Access under ripple, SAE_DLY = 2, tt
+     - 13.16 ns
+     - 13.43 ns
+   * - Access under ripple, SAE_DLY = 2, ss (at most 15 ns)
+     - 13.57 ns
+     - 14.05 ns
+   * - Latch output valid ahead of the DOUT edge, ss (at least 0 ns)
+     - 1.15 ns
+     - 0.70 ns
+   * - Flow-through access at SAE_DLY = 1 under ripple, ss (at most 8 ns)
+     - 6.99 ns
+     - 7.71 ns
+
+Every word was read right in those runs.
 
 .. include:: datasheet_rows.rst
 
@@ -275,6 +315,17 @@ within 1% of their final values (about 7 mV for VBP and 3 mV for VCLAMP at
 tt). VBP is decoupled to VDD, so it follows the ramp with the PMOS diode's
 source-gate voltage below it. A wake-up time of 0 means that the node was
 already settled when VDD reached 90%.
+
+The first read after power-up needs the bias settled, and a reset with PD low
+skips the wake-up count. After power-up, hold PD high until RST_N has risen,
+then lower it, so that the sequencer counts N_WAKE = 40 clocks, with the filter
+transistor bypassed, before it takes READ. This is the wake-up from power-down
+that the ``wake`` testbench times (Power-down), since PD holds VBP at VDD
+through the ramp. Reads made sooner after a fast supply ramp can return wrong
+words: VBP is then near VDD and the OTA tails are starved until it discharges
+through the filter transistor. A design that releases RST_N with PD low must
+wait for the settling time of the table below before its first read, and that
+table holds for the testbench's 100 ns ramp alone.
 
 .. image:: datasheet_wakeup.png
 

@@ -432,3 +432,10 @@ stands for it while the covering part is not built.
      - Minor
      - One budget table, in the plan's section on the simulation cost.
      - Pending ``ci_time`` cites that table.
+   * - U4
+     - No wait was given before the first read after power-up, and currents
+       left out the kit cells' own capacitance.
+     - Minor
+     - Datasheet: the PD sequence for that read, and figures with extracted
+       cells.
+     - Pending ``standby_clocked_cells``.

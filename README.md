@@ -91,17 +91,22 @@ cell's filter transistor, and READ is first taken at the edge after. With FT hig
 the DOUT latch is open from rise k to fall k, so DOUT follows Q as the sense
 latches resolve. With PD and FT low the macro reads exactly as above.
 
+After power-up, hold PD high until RST_N has risen, then lower it, so that the
+sequencer counts N_WAKE clocks, with the filter transistor bypassed, before it
+takes READ. A reset with PD low skips the wake-up count, so that a reset from
+power-up never waits, but a fast supply ramp leaves VBP near VDD, where the OTA
+tails are starved until it settles, and a read made at once can return a wrong
+word.
+
 ## Results
 
 Every figure below is from the `signoff run` of `make test` in the clean-clone
 CI run of commit 69999a2 on 8 cores (3340 s, 331 CPU minutes for the whole CI
 run with its build and tests, every configuration SIGNOFF PASS, 23 of 23 rows
-of `signoff/tatrom.toml`, the five planted faults caught); the commit after it
-changes documents and records, moves two reset cases of the sequencer's
-Icarus testbench into one task (run here by `tests/test_sequencer.py` on the
-RTL and the gate netlist, same checks and counts) and mends the datasheet
-script's flow-through step, which looked for a flow-through read at fs in the
-sign-off record. In the
+of `signoff/tatrom.toml`, the five planted faults caught). A sign-off run of
+a2443e3, whose circuits, testbenches, model and flow are those of this commit
+(`signoff run -j 5 signoff/tatrom.toml`, SIGNOFF PASS in 49 minutes, the
+datasheet's record), gave the same figure in every row. In the
 read, standby, wake, offset, psrr, stability and model testbenches colmux4,
 conveyor, refmirror and latch are simulated from their extracted layouts
 (capacitance), the sequencer from its routed netlist with the extracted
@@ -117,12 +122,27 @@ the sequencer and the row decoder that drive their outputs as in power-down
 and after PD's fall, and WAKE falling N_WAKE clocks after the synchroniser
 takes PD's fall.
 
+The sequencer's sky130_fd_sc_hd cells are simulated from the kit's SPICE
+netlists, which carry no junction areas and no wiring inside the cell, so the
+supply currents and the sequencer's delays in the whole-circuit testbenches
+below leave out the cells' own capacitance (the flow's timing rows use the
+kit's Liberty). The read decks of a sign-off run of a2443e3 (`signoff run -j 5`,
+the datasheet's record) were run again by hand, outside `make test`, with each
+of those cells replaced by Magic's extraction of the kit's layout (capacitance
+and junction areas). At tt they gave 21.26 uA with the clock running in
+power-down against 9.81 uA, above the 20 uA row (pending
+`standby_clocked_cells`), 0.640 mA in continuous reads on the clean supply
+against 0.565 mA, and access under ripple of 13.43 ns against 13.16 ns. At ss
+under ripple they gave 14.05 ns of access against 13.57 ns, 0.70 ns of latch
+slack against 1.15 ns, and 7.71 ns of flow-through access at SAE_DLY = 1
+against 6.99 ns (row at most 8 ns). Every word was read right in those runs.
+
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Access time, sense enable at 10 ns, under ripple | at most 15 ns | 13.57 ns | ss | extracted sense path, routed sequencer | met |
 | Sixteen words read under ripple | 0 bit errors | 0 | every corner | extracted sense path, routed sequencer | met |
 | Sixteen words read on a clean supply | 0 bit errors | 0 | tt | extracted sense path, routed sequencer | met |
-| Supply current in continuous reads | at most 1.2 mA | 0.565 mA | tt | extracted sense path, routed sequencer | met |
+| Supply current in continuous reads | at most 1.2 mA | 0.565 mA | tt | extracted sense path, routed sequencer | met (0.640 mA with the cells' extracted layouts) |
 | Rejection from VDD to the clamped bitline at 10 MHz | at least 14 dB | 33.3 dB | ff | extracted sense path, 16 drains on the bitline | met |
 | Clamp phase margin at I_on, full bitline | at least 55 deg | 104.6 deg | ff | extracted sense path, 16 drains on the bitline | met |
 | Sense offset, \|mean\| + 3 sigma of 30 samples | at most 0.25 of I_on | 0.091 | ss | extracted sense path | met |
@@ -141,7 +161,7 @@ takes PD's fall.
 | Clamp gate below the OTA ceiling (own row) | at least 40 mV | 103 mV | fs | extracted conveyor | met |
 | Clamp VDS above VDSAT (own row) | at least 100 mV | 202 mV | sf | extracted conveyor | met |
 | Standby current, PD high, clock stopped (own row) | at most 2 uA | 0.061 uA | tt | extracted sense path, routed sequencer | met |
-| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 9.81 uA | tt | extracted sense path, routed sequencer | met |
+| Standby current, PD high, clock at 200 MHz (own row) | at most 20 uA | 9.81 uA | tt | extracted sense path, routed sequencer | met on the kit's cell netlists; unmet with the cells' extracted layouts (21.26 uA) |
 | Wake-up, PD's fall to VBP and every clamp gate within 1% (own row) | at most 246 ns | 149 ns | ss | extracted sense path, stand-ins for the sequencer and decoder | met |
 | Flow-through access at SAE_DLY = 1, under ripple (own row) | at most 8 ns | 6.99 ns | ss | extracted sense path, routed sequencer | met |
 | Flow-through, sixteen words at SAE_DLY = 1 (own row) | 0 bit errors | 0 | ss | extracted sense path, routed sequencer | met |
@@ -179,10 +199,10 @@ fall k at ff, and 0.377 ns after rise k in flow-through
 
 The standby current is 0.061 uA at tt with the clock stopped, after PD
 from idle and after PD in the middle of a read of 0x0, and 9.81 uA
-with the clock running, against 8.56 uA on 04a5937, before the gated tree and
-its second clock gate, whose input also sees the port's clock in power-down
-(the split of that current was not measured). N_WAKE is 40 clocks (200 ns), 34% beyond the slowest
-wake-up of the `wake` testbench.
+with the clock running on the kit's cell netlists, drawn by the cells that the
+port's clock still toggles in power-down, the synchroniser and the input of the
+DOUT clock gate (the split between them was not measured). N_WAKE is 40 clocks
+(200 ns), 34% beyond the slowest wake-up of the `wake` testbench.
 
 The planted faults were each caught: the conveyor mirror in standard-threshold
 PMOS (schematic and layout alike) by the clamp headroom row (-208 mV at sf); a
