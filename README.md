@@ -213,7 +213,7 @@ in the layout by LVS; a row register left out of reset by the reset test
 (14 unknown outputs); and the reference cell's gate left on VDD by
 the standby row (178 uA at tt).
 
-Cost of the sign-off: CI in a clean clone took 3340 s (55.7 minutes) on 8 cores on 69999a2, against 4414 s on 04a5937 before the gated tree, and 331 CPU minutes for the whole run against 428; the sign-off's spec check took 2607 s of its own wall time against 3558 s. CI of 2157821 (the same circuits) in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) passed in 9759 s (163 minutes), with every configuration SIGNOFF PASS; the whole run used 309 CPU minutes (user and system time of `/usr/bin/time`), of which the 256-bit sign-off's runs took 299 (the two cores' busy time from its start to its end). The other six cores meanwhile ran the 1-kbit work, its sign-off and `make corners`, which share the memory bus. Both runs miss the budgets of 35 minutes on 8 cores, 110 minutes on 2 cores and 150 CPU minutes for the sign-off (pending `ci_time`).
+Cost of the sign-off: CI of f7bf9c2 in a clean clone on 8 cores, with nothing else running on the machine, passed in 1968 s (32.8 minutes), with every configuration SIGNOFF PASS; the whole run used 185 CPU minutes (user and system time of `/usr/bin/time`, the build and pytest included, which were not timed apart), and the sign-off's spec check took 1434 s of its own wall time. CI of 2157821 (the same circuits) in a clean clone pinned to two cores (`taskset -c 0,1 bash .ci/run`) passed in 9759 s (163 minutes); the whole run used 309 CPU minutes, of which the 256-bit sign-off's runs took 299 (the two cores' busy time from its start to its end), while the other six cores ran the 1-kbit work, its sign-off and `make corners`, which share the memory bus. The 8-core run keeps to the budget of 35 minutes; the 2-core run misses its 110 minutes, and neither shows the sign-off within its 150 CPU minutes (pending `ci_time`).
 
 Outside the sign-off run, `make corners` (`doc/corners.rst`) ran on the
 circuits of f17f83d, with its cases started as separate concurrent commands.
