@@ -249,9 +249,10 @@ The sequencer's sky130_fd_sc_hd cells are simulated from the kit's SPICE
 netlists, which carry no junction areas and no wiring inside the cell, so the
 supply currents, the standby current with the clock running and the
 sequencer's delays in the whole-circuit testbenches leave out the cells' own
-capacitance (the timing rows of the routed sequencer use the kit's Liberty). The sign-off run's read decks,
-run again by hand with each of those cells replaced by Magic's extraction of
-the kit's layout (capacitance and junction areas), gave:
+capacitance (the timing rows of the routed sequencer use the kit's Liberty).
+The sign-off run's read decks, run again by hand with each of those cells
+replaced by Magic's extraction of the kit's layout (capacitance and junction
+areas), gave:
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +320,10 @@ already settled when VDD reached 90%.
 The first read after power-up needs the bias settled, and a reset with PD low
 skips the wake-up count. After power-up, hold PD high until RST_N has risen,
 then lower it, so that the sequencer counts N_WAKE = 40 clocks, with the filter
-transistor bypassed, before it takes READ. This is the wake-up from power-down
-that the ``wake`` testbench times (Power-down), since PD holds VBP at VDD
-through the ramp. Reads made sooner after a fast supply ramp can return wrong
+transistor bypassed, before it takes READ. PD holds VBP at VDD through the
+ramp, so the count starts from the power-down state that the ``wake``
+testbench starts from (Power-down); no testbench runs this sequence from a
+supply ramp. Reads made sooner after a fast supply ramp can return wrong
 words: VBP is then near VDD and the OTA tails are starved until it discharges
 through the filter transistor. A design that releases RST_N with PD low must
 wait for the settling time of the table below before its first read, and that

@@ -93,7 +93,9 @@ latches resolve. With PD and FT low the macro reads exactly as above.
 
 After power-up, hold PD high until RST_N has risen, then lower it, so that the
 sequencer counts N_WAKE clocks, with the filter transistor bypassed, before it
-takes READ. A reset with PD low skips the wake-up count, so that a reset from
+takes READ; PD holds VBP at VDD through the ramp, so the count starts from the
+power-down state of the `wake` testbench (no testbench runs the sequence from a
+supply ramp). A reset with PD low skips the wake-up count, so that a reset from
 power-up never waits, but a fast supply ramp leaves VBP near VDD, where the OTA
 tails are starved until it settles, and a read made at once can return a wrong
 word.
@@ -197,11 +199,12 @@ arrives just before they open. DOUT holds its word for 0.415 ns after
 fall k at ff, and 0.377 ns after rise k in flow-through
 (`doc/datasheet.rst`, "Output hold").
 
-The standby current is 0.061 uA at tt with the clock stopped, after PD
+The standby current is at most 0.061 uA at tt with the clock stopped, after PD
 from idle and after PD in the middle of a read of 0x0, and 9.81 uA
-with the clock running on the kit's cell netlists, drawn by the cells that the
-port's clock still toggles in power-down, the synchroniser and the input of the
-DOUT clock gate (the split between them was not measured). N_WAKE is 40 clocks
+with the clock running on the kit's cell netlists. The difference is the
+switching of what the port's clock still reaches in power-down, the
+synchroniser and the input of the DOUT clock gate by design; the current was
+not measured per cell. N_WAKE is 40 clocks
 (200 ns), 34% beyond the slowest wake-up of the `wake` testbench.
 
 The planted faults were each caught: the conveyor mirror in standard-threshold
